@@ -1,0 +1,50 @@
+noise bench: .noise in each held phase for the chopped estimate
+.include $ROOT/circuits/frontend.spice
+.include $ROOT/benches/electrodes.inc
+
+* Supply and static pins
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+
+* Differential source behind the electrodes
+vcm src_n 0 0.9
+vdiff src_p src_n dc 0 ac 1
+xelectrodes src_p src_n in_p in_n electrodes
+xbench ibias bench_current
+cload_p out_p 0 10p
+cload_n out_n 0 10p
+
+* Clock-buffer inputs held in phase 1, SETTLE and PRESET off
+.param phase_two=0
+vp1n p1n 0 {phase_two * vdd}
+vp2 p2 0 {phase_two * vdd}
+vpo1n po1n 0 {phase_two * vdd}
+vsettlen settlen 0 {vdd}
+vpresetn presetn 0 {vdd}
+
+xdut in_p in_n out_p out_n ibias en ready ph1_pin ph2_pin p1n p2 po1n settlen presetn
++ vdd 0 frontend
+cpin1 ph1_pin 0 2p
+cpin2 ph2_pin 0 2p
+
+.control
+set num_threads=1
+option numdgt=7
+set wr_singlescale
+set wr_vecnames
+
+* Phase 1
+noise v(out_p,out_n) vdiff dec 20 0.1 1meg 1
+setplot noise1
+let gain = onoise_spectrum / inoise_spectrum
+wrdata noise_phase1.txt all
+
+* Phase 2
+alterparam phase_two=1
+reset
+noise v(out_p,out_n) vdiff dec 20 0.1 1meg 1
+setplot noise3
+let gain = onoise_spectrum / inoise_spectrum
+wrdata noise_phase2.txt all
+.endc
+.end

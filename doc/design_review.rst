@@ -1,0 +1,191 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second time later, by reading the
+specification and the plan and working concrete cases through them. Nothing in either review was
+simulated. Each case that held is listed here with its fix and the run or test that covers it. No
+limit of the specification was eased.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With EN strapped high during the supply ramp, the counter, the dead-time register and SETTLE
+       start in random states and are never reset, so the summing nodes can keep the ramp's charge
+       for a very long time.
+     - High
+     - The bias block drives READY once VDD and IBIAS are up. The phase generator is held in reset
+       while EN or READY is low and leaves reset two clocks after both are high.
+     - ``startup`` bench, ramp case, with EN high from time zero. The Verilator model starts from
+       random register values with a fixed seed. The Icarus reset test comes with the logic benches
+       and is on the pending list.
+   * - R2
+     - If the output chopper overlaps its two states for the whole gap, the NMOS cascodes share a
+       source and split their current by their threshold mismatch for g of every 64 clocks,
+       unchopped (6.7 uV per mV of mismatch at DT = 3).
+     - High
+     - CHout and CHload hold their state through the gap and change at the make edge of CHin and
+       CHfb, make-before-break by a few nanoseconds.
+     - ``chop`` bench runs at DT = 3 for the offset row. The ``phases`` bench prints the overlap.
+   * - R3
+     - At slow_cold a regular PMOS pair has no headroom at a VDD/2 input common mode, and regular
+       transmission gates reach 69 kOhm.
+     - High
+     - LVT input pair and LVT gates in CHin and CHfb.
+     - ``ac`` and ``noise`` rows at slow_cold. The ``ac`` bench prints the tail's Vsd.
+   * - R4
+     - The PMOS loads and the NMOS cascodes after CHout are unchopped, and their mismatch alone would
+       use most of the offset budget.
+     - High
+     - CHload chops the load current sources together with CHout. The offset budget adds every
+       unchopped term linearly.
+     - ``offset`` row, 10 mismatch samples at every corner. The datasheet figure with CHload held
+       comes later.
+   * - R5
+     - Chopped, Cin and Cfb act as switched-capacitor resistors (1.25 MOhm and 125 MOhm), so the
+       amplifier is DC-coupled with a gain of 100 and an electrode offset beyond about 8 mV
+       saturates it.
+     - Medium
+     - The datasheet states DC coupling and the input range. The DC servo comes later.
+     - ``startup`` bench, offset case (5 mV behind the electrodes).
+   * - R6
+     - A held-phase .noise run counts the pseudo-resistor noise at baseband, where chopping actually
+       moves it to 20 kHz (about 2.2 uVrms wrongly in band).
+     - High
+     - The noise estimate folds each contribution by its domain with the odd harmonics of 20 kHz.
+     - Known-answer tests of ``scripts/noise_fold.py``. ``noise`` row.
+   * - R7
+     - BSIM4's default gmin of 1 pS across every junction outweighs pseudo-resistors of 100 GOhm and
+       sets the summing-node common mode.
+     - Medium
+     - Every bench sets gmin to 1e-15, and the sign-off configuration sets it for every run.
+     - ``ac`` bench prints the summing-node common mode against VCM_REF.
+   * - R8
+     - A hard short across Cfb during SETTLE makes a follower through two switches into 10.5 pF
+       with 25 to 38 degrees of margin at slow_cold.
+     - Medium
+     - SETTLE lowers a resistance instead of shorting. After the second review it ties each summing
+       node to VCM_REF (S3 below).
+     - ``pm_settle_differential`` and ``pm_settle_common_mode`` rows.
+   * - R9
+     - d_cosim drives every output to 0 at the operating point, so with plain encoding all switches
+       are open and the held-phase benches linearise a broken circuit.
+     - Medium
+     - The phase generator's outputs are inverted where needed so that all zeros is the parked
+       state (phase 1, SETTLE on). Held-phase benches drive the clock-buffer inputs from sources.
+     - ``chop`` bench prints the gate levels at its operating point. ``ac`` and ``noise`` benches.
+   * - R10
+     - A run that starts with the pair's offset already stored on S may report a ripple that is not
+       the steady state.
+     - Low
+     - The bench reports the drift of the summing nodes' differential voltage.
+     - ``chop`` bench prints ``s_drift_uv_per_ms``. A long model run comes with the model.
+   * - R11
+     - A 6 ms run with an analog 2.56 MHz clock has half a million time points, and 40 such runs
+       may not fit in CI.
+     - High
+     - One chop run was timed before the runs were sized. The clock enters the logic without
+       analog breakpoints where ngspice allows it.
+     - ``chop`` bench prints ``cpu_s``. The README records CI's time.
+   * - R12
+     - A 1,100 um2 LVT pair adds about 2.4 pF at each summing node, and at gm1 = 300 uS the Miller
+       capacitors would be about 90 pF.
+     - Medium
+     - gm1 of 50 to 100 uS, Cm of 15 to 30 pF, beta computed with Cgg.
+     - ``bandwidth`` row at fast_hot.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - With the supply up and EN low, leakage can take the outputs and summing nodes to VDD. When
+       EN rises, the pair carries nothing and the sinks pull the first-stage outputs down, so the
+       outputs can stay latched at VDD.
+     - High
+     - The outputs are pulled to VSS while EN is low, and the CMFB can move the first-stage loads by
+       more than half the tail current.
+     - ``startup`` bench, EN-rise case starting from S and OUT at VDD. ``settle_ms`` is the worse of
+       the ramp and the EN rise.
+   * - S2
+     - Binding rows are judged on schematics with an estimated 2 fF across Cfb. A drawn array with
+       5 fF would lose 0.42 dB of gain unseen.
+     - High
+     - Analog configurations for the five drawn blocks, and chop, ac and noise benches that use
+       their extracted netlists.
+     - Not built yet. The drawn cells are on the pending list.
+   * - S3
+     - About 30 MOhm across Cfb during SETTLE puts a zero at 53 kHz and leaves about 19 degrees of
+       margin, while a resistor large enough for 55 degrees cannot settle S within SETTLE.
+     - High
+     - The settle devices tie each summing node to VCM_REF, so the feedback stays capacitive at
+       crossover.
+     - ``pm_settle_differential`` and ``pm_settle_common_mode`` rows.
+   * - S4
+     - SETTLE released at a chopping edge freezes the peak of the triangle that the chopped output
+       drives onto S, which acts as pair offset (19 mV for a 5 mV electrode offset).
+     - High
+     - SETTLE is released in the middle of a phase 1 (count 32 + g/2).
+     - ``startup`` bench, offset case, prints the ripple after start-up.
+   * - S5
+     - The charge that CHin and CHfb leave on the floating plates lasts for the whole gap, so its
+       offset grows with DT, and an offset row at one unstated DT can hide a miss at DT = 3.
+     - Medium
+     - The chop bench and its mismatch samples run at DT = 3, the longest gap. A recorded run at
+       DT = 0 comes later.
+     - ``offset`` row.
+
+Changes made during the first cut
+---------------------------------
+
+The first whole-circuit runs led to three changes of the plan. They have not had an independent
+review of their own yet. Each is described in its note under ``doc/notes``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - CHfb opened for the whole input gap, so output-dependent switch charge on the summing nodes
+       was integrated open-loop for DT + 1 clocks. The gain read 39.05 dB at tt.
+     - High
+     - CHfb follows the output chopper's phase and changes only at the make edge, with its own
+       break-before-make of about 2 ns (PHF1, PHF2 from the clock buffers).
+     - ``gain`` and ``gain_typical`` rows. The ``phases`` bench prints ``feedback_gap_ns``.
+   * - D2
+     - The near-threshold settle devices saturate at a few nA, so summing nodes that start at a rail
+       are still far from VCM_REF when SETTLE is released, and a 5 mV electrode offset then gives a
+       350 mVpp triangle.
+     - High
+     - PRESET, asserted in reset and for four chopping periods after it, ties the summing nodes to
+       VCM_REF through LVT PMOS devices with their wells at VCM_REF.
+     - ``startup`` bench, all three cases. The EN-rise case starts from S at VDD and the others from
+       S at 0 V.
+   * - D3
+     - Threshold mismatch of the unchopped cascodes moves the folding nodes differently in the two
+       phases. Residual offsets reached 84 uV.
+     - High
+     - Both cascode pairs are 16/4.
+     - ``offset`` row.

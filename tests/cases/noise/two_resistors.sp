@@ -1,0 +1,25 @@
+Two resistors in series with the input
+
+* electrode resistor at the top level, switch resistor inside a subcircuit
+.subckt switch a b
+rsw a b 2k
+.ends switch
+vin in 0 dc 0 ac 1
+relectrode in a 51k
+xchop a b switch
+cfilter b 0 1n
+eamp out 0 b 0 100
+rload out 0 10k
+
+.control
+set num_threads=1
+noise v(out) vin dec 20 0.1 1meg 1
+setplot noise1
+let gain = onoise_spectrum/inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata noise_phase1.txt all
+wrdata noise_phase2.txt all
+.endc
+.end

@@ -1,0 +1,127 @@
+# Chop bench measurement tests
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import chop_measure  # noqa: E402
+
+START = 2e-3
+
+
+def synthetic(path, gain=100.0, out_dc=1.5e-3, ripple_pp=30e-3, supply_current=-50e-6, slope=0.0):
+    time = np.linspace(0, 4.2e-3, 42001)
+    vin = 0.5e-3 * np.sin(2 * math.pi * 500 * time)
+    phase = (time * 20e3) % 1.0
+    triangle = ripple_pp * (np.abs(2 * phase - 1) - 0.5)
+    vout = gain * vin + out_dc + triangle + 2e-3 * np.sin(2 * math.pi * 1500 * time)
+    columns = {
+        "time": time,
+        "vin": vin,
+        "vout": vout,
+        "vout_cm": np.full_like(time, 0.9),
+        "ivdd": np.full_like(time, supply_current),
+        "vsup": np.full_like(time, 1.8),
+        "vs_diff": slope * time,
+        "vs_cm": np.full_like(time, 0.905),
+        "vcm_ref": np.full_like(time, 0.9),
+    }
+    with open(path, "w") as handle:
+        handle.write(" ".join(chop_measure.COLUMNS) + "\n")
+        for row in zip(*(columns[name] for name in chop_measure.COLUMNS)):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return path
+
+
+def run(path, *extra):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "chop_measure.py"), str(path),
+                           "--start", str(START), *extra], capture_output=True, text=True)
+
+
+def figures(path):
+    result = run(path)
+    assert result.returncode == 0, result.stderr
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines()}
+
+
+def test_known_gain_offset_ripple(tmp_path):
+    print("checking gain, offset, ripple and power of a known signal")
+    measured = figures(synthetic(tmp_path / "chop.dat"))
+    assert measured["gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert measured["offset_uv"] == pytest.approx(15.0, rel=0.01)
+    assert measured["ripple_mvpp"] == pytest.approx(30.0, rel=0.02)
+    assert measured["power_uw"] == pytest.approx(90.0, rel=1e-6)
+
+
+def test_half_gain_and_negative_offset(tmp_path):
+    print("checking that a 6 dB lower gain and a negative output offset are read as such")
+    measured = figures(synthetic(tmp_path / "chop.dat", gain=50.0, out_dc=-1.5e-3))
+    assert measured["gain_db"] == pytest.approx(20 * math.log10(50), abs=0.01)
+    assert measured["offset_uv"] == pytest.approx(30.0, rel=0.01)
+    assert measured["out_dc_mv"] == pytest.approx(-1.5, rel=0.01)
+
+
+def test_ripple_scales(tmp_path):
+    print("checking that twice the ripple reads twice")
+    small = figures(synthetic(tmp_path / "small.dat", ripple_pp=10e-3))["ripple_mvpp"]
+    large = figures(synthetic(tmp_path / "large.dat", ripple_pp=20e-3))["ripple_mvpp"]
+    assert large / small == pytest.approx(2.0, rel=0.02)
+
+
+def test_drift_sign(tmp_path):
+    print("checking the sign and size of the summing-node drift")
+    rising = figures(synthetic(tmp_path / "up.dat", slope=1e-3))["s_drift_uv_per_ms"]
+    falling = figures(synthetic(tmp_path / "down.dat", slope=-1e-3))["s_drift_uv_per_ms"]
+    assert rising == pytest.approx(1.0, rel=0.01)
+    assert falling == pytest.approx(-1.0, rel=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    print("checking that a missing table fails")
+    result = run(tmp_path / "absent.dat")
+    assert result.returncode != 0
+    assert "no waveform file" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_garbled_line_fails(tmp_path):
+    print("checking that a garbled line fails")
+    path = synthetic(tmp_path / "chop.dat")
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run(path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_missing_column_fails(tmp_path):
+    print("checking that a table without the supply current fails")
+    path = synthetic(tmp_path / "chop.dat")
+    text = path.read_text().replace("ivdd", "iother", 1)
+    path.write_text(text)
+    result = run(path)
+    assert result.returncode != 0
+    assert "ivdd" in result.stderr
+
+
+def test_short_run_fails(tmp_path):
+    print("checking that a window beyond the end of the run fails")
+    result = run(synthetic(tmp_path / "chop.dat"), "--periods", "2")
+    assert result.returncode != 0
+    assert "covers" in result.stderr
+
+
+def test_missing_cpu_time_fails(tmp_path):
+    print("checking that a log without the CPU time fails")
+    log = tmp_path / "run.log"
+    log.write_text("no timing here\n")
+    result = run(synthetic(tmp_path / "chop.dat"), "--log", str(log))
+    assert result.returncode != 0
+    assert "cpu_s" in result.stderr

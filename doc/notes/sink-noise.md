@@ -1,0 +1,15 @@
+# Sink noise above the budget
+
+The first sinks (NMOS 4/4 units) made about six times the pair's noise power, and the first noise
+estimate read 2.88 uVrms against the 2.5 uVrms limit.
+
+## Cause
+
+The sinks carry the pair current plus the cascode current at a modest overdrive, so their gm was close
+to the pair's.
+
+## Fix
+
+Longer units (2/8) at 1 uA each lowered the sink gm. The estimate is now 2.18 to 2.36 uVrms over the
+corners. The sinks still dominate the modulated part, so source degeneration is the next step if more
+margin is needed.
