@@ -25,7 +25,7 @@ signoff: cosim
 
 # Regenerate the capacitor array netlist
 cap_array:
-	$(PYTHON) scripts/gen_cap_array.py > circuits/cap_array.spice
+	$(PYTHON) scripts/gen_cap_array.py --output circuits/cap_array.spice
 
 # Record common-mode rejection at every corner
 cmrr: cosim

@@ -165,7 +165,7 @@ Input range
 Chopped, Cin and Cfb behave at baseband as switched-capacitor resistors of 1.25 MOhm and 125 MOhm, so
 the amplifier is DC-coupled with a gain of about 100. A DC electrode offset appears at the output
 amplified: 5 mV behind the electrodes gives 0.48 V differential at tt (``startup`` bench, offset case,
-with 13 mVpp of ripple after start-up). Offsets beyond about 8 mV saturate the output until the DC
+with 11 to 13 mVpp of ripple after start-up over the corners). Offsets beyond about 8 mV saturate the output until the DC
 servo of a later revision exists.
 
 Limitations

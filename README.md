@@ -84,4 +84,4 @@ line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fail
 list `signoff/pending`, which CI prints. It also needs ngspice 45 with d_cosim, Verilator, GNU make,
 a C++ compiler and Python 3 with NumPy and pytest. `.ci/run` installs the Debian packages it uses,
 builds the phase generator from source, runs `make test` and then `signoff run` whole.
-On this 8-core machine `signoff run` took 14.6 minutes of the budget of 30 (run of 2026-12-23), most of it 33 chop runs of about 100 CPU seconds each and three start-up runs of about 300.
+On an 8-core machine the whole of `.ci/run` on a clean clone took 12.9 minutes (run of 2026-12-23), of which `signoff run` took 12.5, most of it 33 chop runs of about 100 CPU seconds each and three start-up runs of about 300.

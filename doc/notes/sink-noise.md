@@ -10,6 +10,7 @@ to the pair's.
 
 ## Fix
 
-Longer units (2/8) at 1 uA each lowered the sink gm. The estimate is now 2.18 to 2.36 uVrms over the
-corners. The sinks still dominate the modulated part, so source degeneration is the next step if more
+Longer units (2/8) at 1 uA each lowered the sink gm, and the larger cascodes (see the note on cascode
+mismatch) removed most of the baseband flicker. The estimate is now 2.01 to 2.15 uVrms over the
+corners (sign-off run of 2026-12-23). The sinks still dominate the modulated part, so source degeneration is the next step if more
 margin is needed.

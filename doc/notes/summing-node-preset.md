@@ -16,6 +16,6 @@ saturation current is fixed by the thermal voltage in weak inversion.
 
 A second pair of devices (LVT PMOS, wells at VCM_REF) ties S to VCM_REF with microamps from either
 rail while PRESET is asserted. The phase generator asserts PRESET in reset and releases it after four
-chopping periods, well before SETTLE. With it, the same case settles in 1.2 ms with 13 mVpp of ripple.
+chopping periods, well before SETTLE. With it, the same case settles in 0.75 to 1.2 ms with 11 to 13 mVpp of ripple over the corners (sign-off run of 2026-12-23).
 A first try with NMOS preset devices biased the summing nodes 43 mV low in the held-phase benches,
 because BSIM4 puts gmin across their junctions to VSS. The wells of the PMOS devices sit at VCM_REF.
