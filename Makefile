@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/frontend.toml
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: all test chop signoff cmrr cap_array clean
+.PHONY: all test chop signoff cmrr cap_array layout clean
 
 all: cosim
 
@@ -22,6 +22,19 @@ test: cosim
 # Sign off every configuration
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
+
+# Draw the core in Magic, one GDS a block under build/gds
+DRAWN := chopper_in chopper_fb chopper_out cap_array first_stage
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
+	@echo "layout: drawing $*"
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath $<) > $*.log 2>&1 < /dev/null \
+	    || { tail -30 $*.log; exit 1; }
+	test -s $@ || { tail -30 build/gds/$*.log; echo "layout: $@ was not written"; exit 1; }
 
 # Regenerate the capacitor array netlist
 cap_array:
