@@ -38,7 +38,7 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
 
 # Regenerate the capacitor array netlist
 cap_array:
-	$(PYTHON) scripts/gen_cap_array.py --output circuits/cap_array.spice
+	$(PYTHON) scripts/gen_cap_array.py --output circuits/cap_array.spice --placement layout/cap_array_units.tcl
 
 # Record common-mode rejection at every corner
 cmrr: cosim

@@ -14,8 +14,4 @@ xp2p OUT_P PH2B YN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 xn2n OUT_N PH2 YP VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ gate 3.7 kOhm at VDD/2, slow_cold
 xp2n OUT_N PH2B YP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cancels NMOS charge at VDD/2
 
-* wire load estimate
-cwyp YP VSS 3f
-cwyn YN VSS 3f
-
 .ends chopper_fb

@@ -54,17 +54,4 @@ xchl4 KP PHO2B LB VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 xpcasp OP BPC KP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpcasn ON BPC KN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* wire load estimate
-cwts TS VSS 10f
-cwfp FP VSS 10f
-cwfn FN VSS 10f
-cwcp CP VSS 5f
-cwcn CN VSS 5f
-cwop OP VSS 10f
-cwon ON VSS 10f
-cwla LA VSS 5f
-cwlb LB VSS 5f
-cwkp KP VSS 5f
-cwkn KN VSS 5f
-
 .ends first_stage
