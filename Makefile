@@ -10,6 +10,7 @@ CORNERS := tt slow_cold fast_hot
 all: cosim
 
 include rtl/cosim.mk
+include records.mk
 
 # Run the main job: chop bench at the typical corner
 chop: cosim
