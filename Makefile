@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/frontend.toml
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: all test chop signoff cmrr cap_array layout clean
+.PHONY: all test chop signoff cmrr cap_array layout crossings offset100 clean
 
 all: cosim
 
@@ -44,6 +44,18 @@ cap_array:
 # Record common-mode rejection at every corner
 cmrr: cosim
 	$(PYTHON) scripts/cmrr_run.py --config $(CONFIG) --corners $(CORNERS) --samples 3 --record doc/records/cmrr.csv
+
+# Run each block's shortest bench at the crossings of the supply, temperature and process ranges
+JOBS ?= 8
+crossings: cosim layout
+	$(SIGNOFF) sim benches/crossings.toml chopper_in chopper_fb chopper_out array stage pseudo core phases \
+	    -j $(JOBS) --out build/crossings | tee build/crossings.log
+	$(PYTHON) scripts/record_table.py build/crossings --command "make crossings" --output doc/records/crossings.md
+
+# Record the residual offset of 100 fixed-seed mismatch samples at tt, DT = 3
+offset100: cosim layout
+	$(SIGNOFF) sim $(CONFIG) chop --corner tt --samples 100 -j $(JOBS) --out build/offset100 | tee build/offset100.log
+	$(PYTHON) scripts/offset_record.py build/offset100 --command "make offset100" --output doc/records/offset100.csv
 
 clean:
 	rm -rf build

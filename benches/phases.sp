@@ -49,23 +49,14 @@ cpreset PRESETB 0 20f
 cpin1 PH1_PIN 0 1p
 cpin2 PH2_PIN 0 1p
 
-* wire load estimate
-cwph1 PH1 0 50f
-cwph1b PH1B 0 50f
-cwph2 PH2 0 50f
-cwph2b PH2B 0 50f
-cwpho1 PHO1 0 20f
-cwpho1b PHO1B 0 20f
-cwpho2 PHO2 0 20f
-cwpho2b PHO2B 0 20f
-
 .control
 set num_threads=1
 save PH1 PH1B PH2 PH2B PHO1 PHO1B PHO2 PHO2B PHF1 PHF1B PHF2 PHF2B VDD vsup#branch
 
 * Run both codes
 * Three whole periods follow the first, partial one, and each gap is taken
-* from the later edge of a pair to the earlier edge of the next pair.
+* from the later edge of a pair to the earlier edge of the next pair. Before reset
+* d_cosim's outputs start at random, so the chopper edges are read from 55 us on.
 let dead = vector(2)
 let overlap = 1
 let feedback_gap = 1
@@ -78,45 +69,51 @@ while run < 2
     alterparam dt_high = 1
     reset
   end
-  tran 0.5u 160u
+  tran 0.5u 210u
   let half = v(VDD)[0] / 2
   let shortest = 1
+  let settled = 55u
   let k = 1
   while k <= 3
-    meas tran ph1_fall when v(PH1)=$&half fall=$&k
-    meas tran ph1b_rise when v(PH1B)=$&half rise=$&k
-    meas tran ph2_rise when v(PH2)=$&half rise=$&k
-    meas tran ph2b_fall when v(PH2B)=$&half fall=$&k
-    meas tran ph2_fall when v(PH2)=$&half fall=$&k
-    meas tran ph2b_rise when v(PH2B)=$&half rise=$&k
-    meas tran ph1_rise when v(PH1)=$&half rise=$&k
-    meas tran ph1b_fall when v(PH1B)=$&half fall=$&k
+    meas tran ph1_fall when v(PH1)=$&half fall=$&k td=$&settled
+    meas tran ph1b_rise when v(PH1B)=$&half rise=$&k td=$&settled
+    meas tran ph2_rise when v(PH2)=$&half rise=$&k td=$&settled
+    meas tran ph2b_fall when v(PH2B)=$&half fall=$&k td=$&settled
+    meas tran ph2_fall when v(PH2)=$&half fall=$&k td=$&settled
+    meas tran ph2b_rise when v(PH2B)=$&half rise=$&k td=$&settled
+    meas tran ph1_rise when v(PH1)=$&half rise=$&k td=$&settled
+    meas tran ph1b_fall when v(PH1B)=$&half fall=$&k td=$&settled
     let gap12 = min(ph2_rise, ph2b_fall) - max(ph1_fall, ph1b_rise)
     let gap21 = min(ph1_rise, ph1b_fall) - max(ph2_fall, ph2b_rise)
     let shortest = min(shortest, min(gap12, gap21))
     let skew = max(skew, max(abs(ph1_fall - ph1b_rise), abs(ph1_rise - ph1b_fall)))
     let skew = max(skew, max(abs(ph2_rise - ph2b_fall), abs(ph2_fall - ph2b_rise)))
 
-    meas tran pho1_rise when v(PHO1)=$&half rise=$&k
-    meas tran pho2_fall when v(PHO2)=$&half fall=$&k
-    meas tran pho2_rise when v(PHO2)=$&half rise=$&k
-    meas tran pho1_fall when v(PHO1)=$&half fall=$&k
-    meas tran pho1b_fall when v(PHO1B)=$&half fall=$&k
-    meas tran pho1b_rise when v(PHO1B)=$&half rise=$&k
-    meas tran pho2b_fall when v(PHO2B)=$&half fall=$&k
-    meas tran pho2b_rise when v(PHO2B)=$&half rise=$&k
+    * Pair each make edge with the nearest edge of the other phase, after the first whole period
+    meas tran pho1_rise when v(PHO1)=$&half rise=$&k td=$&settled
+    let near = pho1_rise - 50n
+    meas tran pho2_fall when v(PHO2)=$&half fall=1 td=$&near
+    meas tran pho1b_fall when v(PHO1B)=$&half fall=1 td=$&near
+    meas tran pho2b_rise when v(PHO2B)=$&half rise=1 td=$&near
+    meas tran pho2_rise when v(PHO2)=$&half rise=$&k td=$&settled
+    let near = pho2_rise - 50n
+    meas tran pho1_fall when v(PHO1)=$&half fall=1 td=$&near
+    meas tran pho2b_fall when v(PHO2B)=$&half fall=1 td=$&near
+    meas tran pho1b_rise when v(PHO1B)=$&half rise=1 td=$&near
     let overlap = min(overlap, min(pho2_fall - pho1_rise, pho1_fall - pho2_rise))
     let skew = max(skew, max(abs(pho1_rise - pho1b_fall), abs(pho1_fall - pho1b_rise)))
     let skew = max(skew, max(abs(pho2_rise - pho2b_fall), abs(pho2_fall - pho2b_rise)))
 
-    meas tran phf1_rise when v(PHF1)=$&half rise=$&k
-    meas tran phf1_fall when v(PHF1)=$&half fall=$&k
-    meas tran phf2_rise when v(PHF2)=$&half rise=$&k
-    meas tran phf2_fall when v(PHF2)=$&half fall=$&k
-    meas tran phf1b_rise when v(PHF1B)=$&half rise=$&k
-    meas tran phf1b_fall when v(PHF1B)=$&half fall=$&k
-    meas tran phf2b_rise when v(PHF2B)=$&half rise=$&k
-    meas tran phf2b_fall when v(PHF2B)=$&half fall=$&k
+    meas tran phf1_fall when v(PHF1)=$&half fall=$&k td=$&settled
+    let near = phf1_fall - 50n
+    meas tran phf1b_rise when v(PHF1B)=$&half rise=1 td=$&near
+    meas tran phf2_rise when v(PHF2)=$&half rise=1 td=$&near
+    meas tran phf2b_fall when v(PHF2B)=$&half fall=1 td=$&near
+    meas tran phf2_fall when v(PHF2)=$&half fall=$&k td=$&settled
+    let near = phf2_fall - 50n
+    meas tran phf2b_rise when v(PHF2B)=$&half rise=1 td=$&near
+    meas tran phf1_rise when v(PHF1)=$&half rise=1 td=$&near
+    meas tran phf1b_fall when v(PHF1B)=$&half fall=1 td=$&near
     let gapf12 = min(phf2_rise, phf2b_fall) - max(phf1_fall, phf1b_rise)
     let gapf21 = min(phf1_rise, phf1b_fall) - max(phf2_fall, phf2b_rise)
     let feedback_gap = min(feedback_gap, min(gapf12, gapf21))

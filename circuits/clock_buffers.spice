@@ -173,4 +173,18 @@ cwphfn2 phf_n2 VSS 2f
 cwphf1a phf1_a VSS 2f
 cwphf2a phf2_a VSS 2f
 
+* output line estimate, routes to the choppers
+cwline_ph1 PH1 VSS 50f
+cwline_ph1b PH1B VSS 50f
+cwline_ph2 PH2 VSS 50f
+cwline_ph2b PH2B VSS 50f
+cwline_pho1 PHO1 VSS 20f
+cwline_pho1b PHO1B VSS 20f
+cwline_pho2 PHO2 VSS 20f
+cwline_pho2b PHO2B VSS 20f
+cwline_phf1 PHF1 VSS 30f
+cwline_phf1b PHF1B VSS 30f
+cwline_phf2 PHF2 VSS 30f
+cwline_phf2b PHF2B VSS 30f
+
 .ends clock_buffers

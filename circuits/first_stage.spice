@@ -10,15 +10,16 @@ xtail4 TS BP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 xtail5 TS BP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail6 TS BP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair, four 20/1 LVT devices a side at 3 uA, weak inversion, gm about 50 uS a side
-xpairp1 FP SP TS TS sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xpairp2 FP SP TS TS sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xpairp3 FP SP TS TS sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xpairp4 FP SP TS TS sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xpairn1 FN SN TS TS sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xpairn2 FN SN TS TS sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xpairn3 FN SN TS TS sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xpairn4 FN SN TS TS sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* input pair, four 40/2 LVT devices a side at 3 uA, weak inversion, gm about 50 uS a side
+* L = 2 halves the drain conductance at F, through which the unchopped cascode mismatch reaches the output.
+xpairp1 FP SP TS TS sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpairp2 FP SP TS TS sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpairp3 FP SP TS TS sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpairp4 FP SP TS TS sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpairn1 FN SN TS TS sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpairn2 FN SN TS TS sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpairn3 FN SN TS TS sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpairn4 FN SN TS TS sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * sinks, five 1 uA units a side, W/L 1/4 to hold their gm near the pair's
 xsinkp1 FP NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,9 +35,9 @@ xsinkn5 FN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 
 * NMOS cascodes, 2 uA
 * Their threshold mismatch moves each folding node by a different amount in the two phases, which the
-* pair and sink output conductance turn into residual offset. 64 um2 keeps that under about 10 uV.
-xncasp OP BNC CP VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xncasn ON BNC CN VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pair and sink output conductance turn into residual offset, about 13 uV per mV. 256 um2 holds it to 4 uV sigma.
+xncasp OP BNC CP VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xncasn ON BNC CN VSS sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * load sources, two units of the common-mode diode a side, 2 uA
 xloada1 LA CMC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] chopper.tcl]
 
 set nmos_w 4
 set nmos_l 0.15
-set pmos_w 7
+set pmos_w 3.5
 set pmos_l 0.35
 set pitch 2.4
 

@@ -1,15 +1,15 @@
 # First stage layout
 
 # set device sizes, w per finger
-set pair_w 10
-set pair_l 1
+set pair_w 20
+set pair_l 2
 set pair_nf 2
 set tail_w 4
 set tail_l 1
 set sink_w 2
 set sink_l 8
-set ncas_w 8
-set ncas_l 4
+set ncas_w 16
+set ncas_l 8
 set pcas_w 8
 set pcas_l 4
 set load_w 4
@@ -160,6 +160,11 @@ set sp_x [expr {-(3 * $hx - $half_pitch)}]
 set fp_x [expr {-($hx + $half_pitch)}]
 set pair_top [expr {2 * $hy}]
 set pair_bottom [expr {-2 * $hy}]
+
+# keep the supply buses and input pins clear of the pair
+set vss_x [expr {max($vss_x, $edge + 0.6)}]
+set vdd_x [expr {max($vdd_x, $edge + 1.4)}]
+set pin_y [expr {min($pin_y, $pair_bottom - 1.94)}]
 set row_y [expr {$hy}]
 foreach row {{D A B B A D} {D B A A B D}} {
     set top_y [band_y p $pair_w $row_y top]

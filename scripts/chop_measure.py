@@ -70,6 +70,17 @@ def baseband_fit(grid, values):
     return fit
 
 
+def ramp_fit(grid, values):
+    """Slope of a least-squares fit of constant, ramp and the 500 Hz harmonics."""
+    centred = grid - np.mean(grid)
+    columns = [np.ones_like(grid), centred]
+    for harmonic in range(1, SIGNAL_HARMONICS + 1):
+        angle = 2 * math.pi * harmonic * SIGNAL_HZ * grid
+        columns += [np.cos(angle), np.sin(angle)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return float(coefficients[1])
+
+
 def chop_ripple(grid, residual, step):
     per_period = int(round(1.0 / CHOP_HZ / step))
     periods = len(residual) // per_period
@@ -96,9 +107,8 @@ def measure(table, start, periods, step):
     out_dc = float(np.mean(wave["vout"]))
     residual = wave["vout"] - baseband_fit(grid, wave["vout"])
 
-    # drift of the summing nodes, first half against second half
-    half = len(grid) // 2
-    drift = (np.mean(wave["vs_diff"][half:]) - np.mean(wave["vs_diff"][:half])) / ((stop - start) / 2)
+    # drift of the summing nodes from a fit of constant, ramp and signal harmonics
+    drift = ramp_fit(grid, wave["vs_diff"])
 
     return {
         "gain_db": 20 * math.log10(gain),

@@ -15,7 +15,8 @@ import chop_measure  # noqa: E402
 START = 2e-3
 
 
-def synthetic(path, gain=100.0, out_dc=1.5e-3, ripple_pp=30e-3, supply_current=-50e-6, slope=0.0):
+def synthetic(path, gain=100.0, out_dc=1.5e-3, ripple_pp=30e-3, supply_current=-50e-6, slope=0.0,
+              s_signal=0.0):
     time = np.linspace(0, 4.2e-3, 42001)
     vin = 0.5e-3 * np.sin(2 * math.pi * 500 * time)
     phase = (time * 20e3) % 1.0
@@ -28,7 +29,8 @@ def synthetic(path, gain=100.0, out_dc=1.5e-3, ripple_pp=30e-3, supply_current=-
         "vout_cm": np.full_like(time, 0.9),
         "ivdd": np.full_like(time, supply_current),
         "vsup": np.full_like(time, 1.8),
-        "vs_diff": slope * time,
+        "vs_diff": slope * time + s_signal * np.sin(2 * math.pi * 500 * time + 0.7)
+        + 1e-6 * (np.abs(2 * phase - 1) - 0.5),
         "vs_cm": np.full_like(time, 0.905),
         "vcm_ref": np.full_like(time, 0.9),
     }
@@ -80,6 +82,16 @@ def test_drift_sign(tmp_path):
     falling = figures(synthetic(tmp_path / "down.dat", slope=-1e-3))["s_drift_uv_per_ms"]
     assert rising == pytest.approx(1.0, rel=0.01)
     assert falling == pytest.approx(-1.0, rel=0.01)
+
+
+def test_drift_ignores_the_signal_on_s(tmp_path):
+    print("checking that a 500 Hz component on S does not read as drift, in both signs")
+    still = figures(synthetic(tmp_path / "still.dat", s_signal=2e-6))["s_drift_uv_per_ms"]
+    rising = figures(synthetic(tmp_path / "up.dat", slope=3e-3, s_signal=2e-6))["s_drift_uv_per_ms"]
+    falling = figures(synthetic(tmp_path / "down.dat", slope=-2e-3, s_signal=-2e-6))["s_drift_uv_per_ms"]
+    assert abs(still) < 0.02
+    assert rising == pytest.approx(3.0, rel=0.01)
+    assert falling == pytest.approx(-2.0, rel=0.01)
 
 
 def test_missing_file_fails(tmp_path):
