@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/frontend.toml
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: all test chop signoff cmrr cap_array layout crossings offset100 clean
+.PHONY: all test chop signoff cmrr cap_array layout crossings offset100 offset_sensitivity clean
 
 all: cosim
 
@@ -56,6 +56,12 @@ crossings: cosim layout
 offset100: cosim layout
 	$(SIGNOFF) sim $(CONFIG) chop --corner tt --samples 100 -j $(JOBS) --out build/offset100 | tee build/offset100.log
 	$(PYTHON) scripts/offset_record.py build/offset100 --command "make offset100" --output doc/records/offset100.csv
+
+# Refer each device group's threshold mismatch to the residual offset, at tt on the schematic
+offset_sensitivity: cosim
+	$(SIGNOFF) sim $(CONFIG) chop --corner tt --schematic --samples 0 -j 1 --out build/sensitivity/nominal
+	$(PYTHON) scripts/offset_sensitivity.py build/sensitivity/nominal/spec/chop/tt --out build/sensitivity/runs \
+	    --jobs $(JOBS) | tee build/sensitivity/table.txt
 
 clean:
 	rm -rf build

@@ -27,19 +27,42 @@ xdut in_p in_n out_p out_n ibias en ready ph1_pin ph2_pin p1n p2 po1n settlen pr
 cpin1 ph1_pin 0 2p
 cpin2 ph2_pin 0 2p
 
+* Hold S at DC only: common mode at VCM_REF, where SETTLE leaves it, and differential at Y, as the
+* pseudo-resistors would. With SETTLE and PRESET off, S sees less than gmin and its level is
+* otherwise left to junction leakage. The 1e13 H chokes cut the hold below 1e-15 S from 0.1 Hz up,
+* and every part of it is noiseless.
+bhold_p hold_p_error 0 v = v(xdut.vcm_ref) + (v(xdut.yp) - v(xdut.yn)) / 2 - v(xdut.sp)
+bhold_n hold_n_error 0 v = v(xdut.vcm_ref) - (v(xdut.yp) - v(xdut.yn)) / 2 - v(xdut.sn)
+lhold_p hold_p_error hold_p 1e13
+lhold_n hold_n_error hold_n 1e13
+ghold_p hold_p 0 hold_p 0 1
+ghold_n hold_n 0 hold_n 0 1
+gdrive_p 0 xdut.sp hold_p 0 1m
+gdrive_n 0 xdut.sn hold_n 0 1m
+
 .control
 set num_threads=1
 option numdgt=7
 set wr_singlescale
 set wr_vecnames
 
+* Operating point in phase 1
+echo "noise: operating point in phase 1"
+op
+let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xfirst.ts))
+let s_cm_minus_vcm_ref_mv = 1000 * ((v(xdut.sp) + v(xdut.sn)) / 2 - v(xdut.vcm_ref))
+let out_cm_minus_vcm_ref_mv = 1000 * ((v(out_p) + v(out_n)) / 2 - v(xdut.vcm_ref))
+print tail_vsd_mv s_cm_minus_vcm_ref_mv out_cm_minus_vcm_ref_mv
+
 * Phase 1
+echo "noise: phase 1"
 noise v(out_p,out_n) vdiff dec 20 0.1 1meg 1
 setplot noise1
 let gain = onoise_spectrum / inoise_spectrum
 wrdata noise_phase1.txt all
 
 * Phase 2
+echo "noise: phase 2"
 alterparam phase_two=1
 reset
 noise v(out_p,out_n) vdiff dec 20 0.1 1meg 1

@@ -6,7 +6,7 @@
 xchin IN_P IN_N AP AN PH1 PH1B PH2 PH2B VDD VSS chopper_in
 xcaps AP AN SP SN YP YN VSS cap_array
 xchfb OUT_P OUT_N YP YN PHF1 PHF1B PHF2 PHF2B VDD VSS chopper_fb
-xpres SP SN YP YN SETTLE SETTLEB PRESETB VCM_REF VDD VSS pseudo_res
+xpres SP SN YP YN SETTLE SETTLEB PRESETB VCM_REF BP VDD VSS pseudo_res
 
 * Amplifier
 xfirst SP SN FP FN CP CN OP ON PHO1B PHO2B NB BP BPC BNC CMC VDD VSS first_stage

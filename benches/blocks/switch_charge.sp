@@ -29,7 +29,10 @@ cyn yn 0 1p
 vset settle 0 pwl(0 {vdd} 10n {vdd} {10n+edge} 0)
 vsetb settleb 0 pwl(0 0 10n 0 {10n+edge} {vdd})
 vcm vcm 0 {vdd/2}
-xps sp sn vcm vcm settle settleb vdd vcm vdd 0 pseudo_res
+* BP from a 1 uA PMOS unit, as in the bias block
+ibp bp 0 1u
+xbpd bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps sp sn vcm vcm settle settleb vdd vcm bp vdd 0 pseudo_res
 csp sp 0 1p
 csn sn 0 1p
 

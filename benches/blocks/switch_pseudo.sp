@@ -9,15 +9,19 @@ vset settle 0 0
 vsetb settleb 0 {vdd}
 vpresetb presetb 0 {vdd}
 
+* BP from a 1 uA PMOS unit, as in the bias block
+ibp bp 0 1u
+xbpd bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * S held at the common mode, Y stepped
-xdut sp sn yp yn settle settleb presetb vcm vdd 0 pseudo_res
+xdut sp sn yp yn settle settleb presetb vcm bp vdd 0 pseudo_res
 vsp sp 0 {vdd/2}
 vsn sn 0 {vdd/2}
 vyp yp 0 {vdd/2} ac 1
 vyn yn 0 {vdd/2}
 
 * floating S behind the input capacitors, Y 50 mV above the common mode
-xfloat fsp fsn fyp fyn settle settleb presetb vcm vdd 0 pseudo_res
+xfloat fsp fsn fyp fyn settle settleb presetb vcm bp vdd 0 pseudo_res
 cfsp fsp 0 10p
 cfsn fsn 0 10p
 vfyp fyp 0 {vdd/2+0.05}
