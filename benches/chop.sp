@@ -3,11 +3,14 @@ chop bench: whole front end chopping at DT = 3
 .include $ROOT/benches/electrodes.inc
 .include $ROOT/benches/phase_gen.inc
 
+* Dead-time code and DC electrode offset
+.param dt=3 electrode_offset=0
+
 * Supply and static pins
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-vdt1 dt1 0 {vdd}
-vdt0 dt0 0 {vdd}
+vdt1 dt1 0 {vdd * floor(dt / 2)}
+vdt0 dt0 0 {vdd * (dt - 2 * floor(dt / 2))}
 
 * Clock straight into the logic
 * CLK feeds only the phase generator, so a digital source serves; an analog clock with
@@ -17,9 +20,9 @@ aphase_clock phase_control phase_clk phase_oscillator
 .model phase_oscillator d_osc cntl_array=[-1 1] freq_array=[2.56e6 2.56e6] duty_cycle=0.5 init_phase=0
 + rise_delay=0.1n fall_delay=0.1n
 
-* 500 Hz, 1 mVpp differential behind the electrodes
-vsig_p src_p 0 sin(0.9 0.25m 500 0 0 0)
-vsig_n src_n 0 sin(0.9 0.25m 500 0 0 180)
+* 500 Hz, 1 mVpp differential behind the electrodes, on the electrode offset
+vsig_p src_p 0 sin({0.9 + electrode_offset / 2} 0.25m 500 0 0 0)
+vsig_n src_n 0 sin({0.9 - electrode_offset / 2} 0.25m 500 0 0 180)
 
 xelectrodes src_p src_n in_p in_n electrodes
 xbench ibias bench_current

@@ -1,0 +1,72 @@
+# Records
+
+The records in this folder are made outside CI, because each one takes tens of CPU minutes. Every
+record is written by one make target, which runs its bench through `signoff sim` with fixed seeds
+and writes one row for every run that was asked for. A run that ends without its figures is kept
+as a row with the status `failed` and a note. The first comment lines of a record give the command
+that made it and the netlists that signoff used, and the `run` column names the folder of each run,
+so you can open its deck, log and waveforms under `build/records/`.
+
+| record | make target | bench | runs |
+|---|---|---|---|
+| `input_range.csv` | `make input_range` | `chop` of `benches/records.toml`, DC electrode offset of 0 to 10 mV | 6 a corner |
+| `held_offset.csv` | `make held_offset` | `held_offset`, choppers held in phase A and then phase B | 10 samples a corner |
+| `chload_held.csv` | `make held_offset` | `chload_held`, chopping with PHO1B and PHO2B of the first stage held in phase 1 | 10 samples a corner |
+| `offset_dt0.csv` | `make offset_dt0` | `chop` at DT = 0 | 10 samples a corner |
+| `cmrr.csv` | `make cmrr` | `cmrr_sim` of `signoff/frontend.toml` | 3 samples a corner |
+
+`make records` makes all of them. The benches of `benches/records.toml` use the extracted netlists
+of the five drawn blocks, as the front end's sign-off does, and sample N has seed N, so a sample of a
+record is the same draw as that sample of the sign-off's offset row.
+
+## Running
+
+Run the whole set once the circuit is frozen, from the project's root:
+
+    make records
+
+It takes about 3.6 CPU hours, or about 80 minutes on the 3 cores that it uses at a time (`RECORD_JOBS`).
+The times below come from runs of the extracted core at tt, where a chop run takes 100 to 110 CPU
+seconds and a cmrr run about 490. The other corners can be slower.
+
+| target | runs | CPU time |
+|---|---|---|
+| `input_range` | 18 chop runs | about 32 minutes |
+| `held_offset` | 30 operating points and 30 chop-length runs | about 56 minutes |
+| `offset_dt0` | 30 chop runs | about 55 minutes |
+| `cmrr` | 9 runs of 21.8 ms | about 75 minutes |
+
+The targets take these variables:
+
+| variable | default | meaning |
+|---|---|---|
+| `CORNERS` | `tt slow_cold fast_hot` | corners to run |
+| `SAMPLES` | `10` | mismatch samples a corner (signoff takes 0 or at least 2) |
+| `OFFSETS` | `0,2m,4m,6m,8m,10m` | differential electrode offsets in V for `input_range` |
+| `RECORD_JOBS` | `3` | cores given to `signoff sim` |
+| `RECORDS` | `doc/records` | folder of the record files |
+| `RECORD_OUT` | `build/records` | folder of the runs |
+| `SCHEMATIC` | empty | set to 1 to simulate the schematics of the drawn blocks |
+
+To try a target without touching the records, send its output to a scratch folder:
+
+    make input_range CORNERS=tt OFFSETS=0,5m,10m RECORDS=build/records/shakedown RECORD_OUT=build/records/shakedown
+
+`make cmrr CORNERS="slow_cold fast_hot"` runs only those corners and keeps the rows of the others.
+
+## Columns
+
+| column | meaning |
+|---|---|
+| `electrode_offset_mv` | DC offset between the two electrode sources, behind the electrode model |
+| `out_cm_mv`, `out_dc_mv` | output common mode and differential output DC, over one 500 Hz period from 2 ms |
+| `gain_db`, `ripple_mvpp`, `offset_uv` | as printed by `scripts/chop_measure.py` for the chop bench |
+| `out_offset_a_mv`, `out_offset_b_mv` | differential output at the operating point, choppers held in phase A or B |
+| `s_offset_a_mv`, `s_offset_b_mv` | differential voltage of the summing nodes in the same operating points |
+
+With the choppers held, the DC loop closes through the pseudo-resistors, which carry only
+femtoamperes, so the summing nodes settle where the first stage is balanced but the outputs can sit
+some way from them. The summing-node columns give the input-referred offset of each phase, and they
+are the better figure for a datasheet. At slow_cold an operating point can need ngspice's transient
+fallback, which stops short of DC. Such a run is recorded with the status `doubtful` and is left out
+of the worst values that the target prints.
