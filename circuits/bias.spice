@@ -47,6 +47,50 @@ xbiasr8 VR7 VB VSS sky130_fd_pr__res_high_po_0p35 l=100
 xbiasvb VB ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbiasvd VCM_REF DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* VCM_REF decoupling, 36 LVT gate capacitors of about 6.7 pF
+* The SETTLE release puts about 80 fC on VCM_REF through the settle devices' gates and wells, which
+* made a 0.58 V spike on the bare tap. About 240 pF holds the SETTLE and PRESET steps under 0.4 mV.
+* With the 225 kOhm tap this is 54 us, so VCM_REF is still settling at the PRESET release after an EN
+* rise, and the replica-biased settle devices must carry S after it until SETTLE is released.
+* LVT gates keep the channel inverted at 0.81 V (slow_cold), and a gate capacitor needs a quarter of
+* the MIM area.
+xbiasdc1 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc2 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc3 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc4 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc5 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc6 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc7 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc8 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc9 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc10 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc11 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc12 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc13 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc14 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc15 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc16 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc17 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc18 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc19 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc20 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc21 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc22 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc23 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc24 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc25 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc26 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc27 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc28 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc29 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc30 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc31 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc32 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc33 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc34 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc35 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+xbiasdc36 VSS VCM_REF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6.7 pF, inverted down to 0.81 V
+
 * Supply sense. The PMOS beats the 1 uA mirror only above about 1.3 V. The mirror hangs on the pin
 * itself, because the switched gate line follows VDD low in a ramp and would let VOK rise early.
 xbiasrd VOK DISABLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
