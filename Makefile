@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/frontend.toml
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: all test chop signoff cmrr cap_array layout crossings offset100 offset_sensitivity clean
+.PHONY: all test chop signoff cmrr cap_array layout crossings offset100 offset_sensitivity coupling clean
 
 all: cosim
 
@@ -62,6 +62,11 @@ offset_sensitivity: cosim
 	$(SIGNOFF) sim $(CONFIG) chop --corner tt --schematic --samples 0 -j 1 --out build/sensitivity/nominal
 	$(PYTHON) scripts/offset_sensitivity.py build/sensitivity/nominal/spec/chop/tt --out build/sensitivity/runs \
 	    --jobs $(JOBS) | tee build/sensitivity/table.txt
+
+# Report the extracted clock coupling onto the P and N signal nodes of the drawn blocks
+coupling: layout
+	for block in $(DRAWN); do $(SIGNOFF) extract signoff/$$block.toml || exit 1; done
+	$(PYTHON) scripts/clock_coupling.py build/extracted | tee doc/records/clock_coupling.txt
 
 clean:
 	rm -rf build

@@ -155,8 +155,9 @@ Second review
 Changes made during the first cut
 ---------------------------------
 
-The first whole-circuit runs led to three changes of the plan. They have not had an independent
-review of their own yet. Each is described in its note under ``doc/notes``.
+The first whole-circuit runs led to three changes of the plan. The review of the first cut below
+worked cases through all three and found them sound. Each is described in its note under
+``doc/notes``.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +190,133 @@ review of their own yet. Each is described in its note under ``doc/notes``.
      - High
      - Both cascode pairs are 16/4.
      - ``offset`` row.
+
+Review of the first cut
+-----------------------
+
+The first cut as built (circuits, benches, logic, notes and the results of a whole sign-off run of
+the schematic) was read again and cases were worked through it. Apart from the offset spread, which
+was computed from that run's samples and a 100-sample run at tt, nothing was simulated for the review
+itself. A1 and A4 are rules for the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - A chopper clock that couples unequally onto SP and SN injects a charge whose sign follows the
+       phase, which the loop turns into input offset (about 99 uV per fF at fast_hot). A couple of
+       micrometres of parallel metal would use the offset margin.
+     - High
+     - CHload and its clocks sit at the top of the first stage, about 55 um from the pair. SP and SN
+       leave the pair as a mirrored pair over and beside VDD metal. In each chopper the four gates
+       are mirrored about the centre line, so every clock couples equally onto AP and AN (YP and YN).
+       The extracted couplings are equal to the resolution of the extraction, and the largest
+       unmatched one is 0.027 fF onto the load sources LA and LB, in the current path.
+     - ``offset`` row on the extracted core. ``make coupling`` prints every clock's coupling per
+       side (``doc/records/clock_coupling.txt``).
+   * - A2
+     - The settle devices spanned 2.5 to 57 MOhm over the corners, so at fast_hot the SETTLE loop
+       never crossed unity and its phase margin was read at a tangent.
+     - Medium
+     - A replica of the settle device, biased at about 4 nA from BP, sets the settle gates while
+       SETTLE is high. The settle devices are LVT. Their resistance is 20 to 25 MOhm at every
+       corner (note ``settle-replica-bias``).
+     - ``settle_loop_plateau`` row (at least 1, reads 7.1 to 8.1) and ``settle_resistance`` row
+       (at least 8.5 MOhm), both printed by the ``ac`` bench at every corner.
+   * - A3
+     - The ``phases`` bench paired edges by index, and d_cosim's random outputs before reset added
+       early edges, so the overlap and the feedback gap read -51953 ns at every corner.
+     - Medium
+     - Each make edge is paired with the nearest edge of the other phase, from 55 us on. The PHF,
+       PHO and PH lines carry a wire-load estimate inside ``clock_buffers``.
+     - ``output_chopper_overlap`` and ``feedback_chopper_break`` rows (1 to 10 ns) at every corner.
+       The planted fault ``phf_no_break`` drives the feedback gap to -0.2 to -0.4 ns and is caught.
+   * - A4
+     - Every fF from S to Y costs 0.086 dB of gain, and with the Cfb units in the middle of the array
+       Y would cross about 45 um of S plates.
+     - Medium
+     - The Cfb units sit at the east edge of the array next to the dummy ring, and Y leaves through
+       the gaps on its dummy side. The extracted S-to-Y wiring is 4.9 fF a side, all of it inside
+       the unit between its own plates, where every Cin unit has the same.
+     - ``ratio`` row of ``signoff/cap_array.toml`` (40.02 dB at every corner), ``gain`` row on the
+       extracted array. The planted fault ``cap_array_y_over_s`` moves the ratio to 37.7 dB and is
+       caught.
+   * - A5
+     - The drift figure compared the halves of one 500 Hz period, so it read the signal on S.
+     - Low
+     - The drift is the slope of a least-squares fit of constant, ramp and the 500 Hz harmonics.
+       R10 stays open until a long model run from a zero start exists.
+     - Known-answer tests of ``scripts/chop_measure.py`` with a 500 Hz component on S, in both signs.
+   * - A6
+     - The offsets of 100 samples at tt had a standard deviation of 14.0 uV and three samples beyond
+       30 uV.
+     - High
+     - A threshold-sensitivity run of every device group showed the NMOS cascodes as 12 of the 14 uV.
+       The input pair is 40/2, the NMOS cascodes 32/8 and the CHin PMOS 3.5/0.35 (note
+       ``offset-spread``).
+     - ``make offset_sensitivity`` and ``make offset100`` (``doc/records/offset100.csv``).
+   * - A7
+     - With SETTLE and PRESET off the held-phase operating point at slow_cold came from ngspice's
+       transient fallback, with S 88 mV above VCM_REF.
+     - Medium
+     - The ``ac`` and ``noise`` benches hold S at the chopped circuit's level at DC only, through a
+       1e12 H choke that opens within the sweep, and solve one case at a time (note
+       ``held-phase-dc-hold``).
+     - ``ac`` and ``noise`` benches at every corner, which print ``s_cm_minus_vcm_ref_mv`` and show no
+       fallback note.
+   * - A8
+     - The EN-rise case of the ``startup`` bench spent 200 us with EN low, which discharged S and OUT
+       before EN rose.
+     - Medium
+     - The case starts enabled with S and OUT at VDD, gives EN a 10 ns low pulse and releases it at
+       100 ns (note ``enrise-start-state``).
+     - ``startup`` bench, which prints the starting levels of S and OUT (1.60 to 1.96 V over the
+       corners).
+   * - A9
+     - The input range was stated but not shown.
+     - Low
+     - A make target sweeps a DC electrode offset of 0 to 10 mV at every corner.
+     - ``make input_range`` (``doc/records/input_range.csv``).
+
+Changes made in this revision
+-----------------------------
+
+These changes have not had an independent review yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The residual offset spread (A6).
+     - High
+     - Input pair 40/2, NMOS cascodes 32/8, CHin PMOS 3.5/0.35.
+     - ``offset`` row, ``make offset100``.
+   * - E2
+     - The settle resistance spread (A2).
+     - Medium
+     - Replica-biased LVT settle devices, with BP as a new port of ``pseudo_res``.
+     - ``settle_loop_plateau`` and ``settle_resistance`` rows.
+   * - E3
+     - The SETTLE release put a 0.58 V spike on the undecoupled VCM_REF tap, and PRESET about
+       0.2 V, which moved the output common mode for about 1.4 ms.
+     - Medium
+     - 240 pF of LVT gate capacitance on VCM_REF in the bias block (note ``vcm-ref-decoupling``).
+     - ``startup`` bench, which prints the VCM_REF steps at each edge (under 0.25 mV).
+   * - E4
+     - A checkerboard array put each S strap over the other side's top plates (491 fF from SP to SN
+       in a first extraction).
+     - Medium
+     - Whole columns of Cin_P and Cin_N in the order P N N P, whose centroids still coincide.
+     - ``ratio`` row, ``make coupling``.
