@@ -23,7 +23,7 @@ def render(gds, layer_properties, output, width):
     view.zoom_fit()
     box = view.active_cellview().cell.bbox().to_dtype(view.active_cellview().layout().dbu)
     height = max(1, int(round(width * box.height() / max(box.width(), 1e-9))))
-    view.save_image(str(output), width, min(height, 4 * width))
+    view.save_image(str(output), width, min(height, 3 * width))
     return box
 
 
@@ -31,7 +31,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
     parser.add_argument("--out", type=Path, default=Path("doc/img"))
-    parser.add_argument("--width", type=int, default=480)
+    parser.add_argument("--width", type=int, default=360)
     arguments = parser.parse_args()
 
     layer_properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"

@@ -12,5 +12,6 @@ conductance, and Newton iterations cannot settle it. A shunt of 1e-15 S from eve
 
 ## Status
 
-Not fixed. The transient fallback lands the summing nodes within 0.1 V of VCM_REF, and the loop
-figures at slow_cold agree with the block benches. It stays on the pending list.
+Fixed later by a DC-only hold of the summing nodes in the held-phase benches (note
+`held-phase-dc-hold`). Until then the transient fallback landed the summing nodes within 0.1 V of
+VCM_REF at slow_cold.

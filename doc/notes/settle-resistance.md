@@ -10,3 +10,6 @@ fast_hot, with a few fC of release charge. The settle loop's phase margin rows h
 with it.
 
 Such a device cannot bring S from a rail, which the summing-node preset now does.
+
+The spread of 2.5 to 57 MOhm later proved too wide: at fast_hot the SETTLE loop no longer crossed
+unity. The settle gates now follow a replica bias (note `settle-replica-bias`).
