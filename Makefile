@@ -13,7 +13,7 @@ include rtl/cosim.mk
 include records.mk
 
 # Run the main job: chop bench at the typical corner
-chop: cosim
+chop: cosim layout
 	$(SIGNOFF) sim $(CONFIG) chop --corner tt
 
 # Run the project's tests
@@ -21,7 +21,7 @@ test: cosim
 	$(PYTHON) -m pytest -v tests
 
 # Sign off every configuration
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
 
 # Draw the core in Magic, one GDS a block under build/gds
@@ -42,7 +42,7 @@ cap_array:
 	$(PYTHON) scripts/gen_cap_array.py --output circuits/cap_array.spice --placement layout/cap_array_units.tcl
 
 # Record common-mode rejection at every corner
-cmrr: cosim
+cmrr: cosim layout
 	$(PYTHON) scripts/cmrr_run.py --config $(CONFIG) --corners $(CORNERS) --samples 3 --record doc/records/cmrr.csv
 
 # Run each block's shortest bench at the crossings of the supply, temperature and process ranges

@@ -8,9 +8,10 @@ folding nodes of the first stage, and the feedback chopper returns the output to
 domain ahead of Cfb. The input pair's offset and flicker noise therefore appear at 20 kHz, where
 they leave a ripple on the output instead of a DC error.
 
-Every figure here comes from the schematic with estimated wire loads. The layout of the choppers, the
-capacitor array and the first stage has not been drawn, so none of them comes from an extracted
-netlist yet.
+The choppers, the capacitor array and the first stage are drawn and extracted. Every figure of the
+front end below comes from a simulation in which those five blocks are their extracted netlists
+(capacitance only) and the bias, second stage, pseudo-resistors and clock buffers are schematics
+with estimated wire loads. This is called the extracted core below.
 
 Pins
 ----
@@ -52,7 +53,7 @@ Pins
 Characteristics
 ---------------
 
-Run: ``signoff run signoff/frontend.toml`` of 2026-12-23, schematic, all three corners
+Run: ``signoff run signoff/frontend.toml`` of 2026-12-24, extracted core, all three corners
 (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, 0 C, resistors and capacitors high; fast_hot: ff, 1.98 V,
 70 C, resistors and capacitors low). Mismatch rows use 10 fixed-seed samples a corner.
 
@@ -66,23 +67,28 @@ Run: ``signoff run signoff/frontend.toml`` of 2026-12-23, schematic, all three c
      - Limit
    * - Gain
      - 500 Hz, 1 mVpp through the electrodes, DT = 3
-     - 39.87 dB
-     - 39.89 dB
+     - 39.84 dB
+     - 39.88 dB
      - 39.5 to 40.5 dB
    * - Residual input offset
      - chopping, DT = 3, 30 samples
-     - 1.5 uV
-     - 20.2 uV
+     - 0.33 uV
+     - 8.4 uV
      - at most 30 uV
+   * - Residual input offset spread
+     - tt, DT = 3, 100 samples (``make offset100``)
+     - standard deviation 6.5 uV
+     - worst 17.9 uV
+     -
    * - Input noise, 0.5 Hz to 1 kHz
      - estimate, electrodes included
-     - 2.01 uVrms
-     - 2.15 uVrms
+     - 2.00 uVrms
+     - 2.18 uVrms
      - at most 2.5 uVrms
    * - Closed-loop bandwidth
      - held phase, through the electrodes
      - 4.53 kHz
-     - 5.30 kHz
+     - 5.17 kHz
      - at least 3 kHz
    * - Phase margin, differential loop
      - held phases
@@ -91,34 +97,42 @@ Run: ``signoff run signoff/frontend.toml`` of 2026-12-23, schematic, all three c
      - at least 55 deg
    * - Phase margin, common-mode loop
      - held phases
-     - 74.0 deg
-     - 85.9 deg
+     - 74.5 deg
+     - 86.5 deg
      - at least 55 deg
    * - Phase margin with SETTLE high
      - worse held phase, differential and common mode
-     - 74.1 deg
-     - 143.3 deg
+     - 74.5 deg
+     - 98.0 deg
      - at least 55 deg
+   * - SETTLE loop plateau
+     - largest loop gain of the SETTLE loops
+     - 7.1
+     - 8.1
+     - at least 1
+   * - Settle resistance
+     - one settle device, SETTLE high
+     - 20.2 MOhm
+     - 24.5 MOhm
+     - at least 8.5 MOhm
    * - Power
      - 1.8 V, 27 C, analog blocks and clock buffers, bench current excluded
-     - 77.1 uW
+     - 77.8 uW
      -
      - at most 250 uW
    * - Start-up
      - supply ramp with EN high, and EN rise from S and OUT at VDD
-     - 1.7 ms
-     - 1.7 ms
+     - 0.30 ms
+     - 0.35 ms
      - at most 5 ms
    * - Output ripple at 20 kHz (stretch)
      - 30 samples
-     - 6.0 mVpp
-     - 193 mVpp
+     - 0.16 mVpp
+     - 159 mVpp
      - under 100 mVpp, missed
-   * - CMRR at 50 Hz (stretch)
-     - 100 mVpp common mode, tt, 3 samples (``make cmrr CORNERS=tt``)
-     - 100.0 dB
-     - 115.2 dB
-     - above 90 dB
+
+The common-mode rejection at 50 Hz is recorded outside CI by ``make cmrr`` at every corner, 3 samples
+each, in ``doc/records/cmrr.csv``.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so ``benches/noise.sp`` runs
 .noise with the choppers held in each phase, and ``scripts/noise_fold.py`` shifts every source between
@@ -127,6 +141,21 @@ the choppers by the odd harmonics of 20 kHz (up to the 19th) before integrating.
 .. image:: img/chop_tt.png
 
 .. image:: img/gain_held.png
+
+Offsets with the choppers held
+------------------------------
+
+With the clock-buffer inputs held, the loop closes at DC through the pseudo-resistors with unity gain,
+so the output offset is the amplifier's own offset in that phase. It changes sign between the two
+phases, which is what the choppers remove. ``make held_offset`` records 10 samples a corner in
+``doc/records/held_offset.csv`` (extracted core). At tt and fast_hot the output offset lies within
+plus or minus 2.5 mV. At slow_cold the operating point with the choppers held is poorly defined,
+because the summing nodes are held only by femtoampere currents, and single samples read up to
+10 mV, while the summing-node offset stays within 1.9 mV at every corner.
+
+With chopping on and only the load chopper CHload held in one phase, the loads' mismatch is no
+longer chopped, and the residual offset of the shakedown samples at tt was 0.67 and 1.03 mV, about 30
+times the limit. ``make held_offset`` records every sample in ``doc/records/chload_held.csv``.
 
 Timing
 ------
@@ -153,29 +182,108 @@ and SETTLE holds them near VCM_REF through about 9 MOhm until the middle of the 
    * - Input chopper gap, DT = 0
      - 390.6 ns
      - 390.5 ns
-     - 390.3 ns
+     - 390.2 ns
    * - Input chopper gap, DT = 3
      - 1562.4 ns
-     - 1562.4 ns
+     - 1562.5 ns
      - 1562.2 ns
+   * - Output chopper overlap (make before break)
+     - 3.2 ns
+     - 4.8 ns
+     - 2.6 ns
+   * - Feedback chopper gap (break before make)
+     - 2.4 ns
+     - 3.3 ns
+     - 2.0 ns
 
 Input range
 -----------
 
 Chopped, Cin and Cfb behave at baseband as switched-capacitor resistors of 1.25 MOhm and 125 MOhm, so
-the amplifier is DC-coupled with a gain of about 100. A DC electrode offset appears at the output
-amplified: 5 mV behind the electrodes gives 0.48 V differential at tt (``startup`` bench, offset case,
-with 11 to 13 mVpp of ripple after start-up over the corners). Offsets beyond about 8 mV saturate the output until the DC
-servo of a later revision exists.
+the amplifier is DC-coupled with a gain of about 96 for a DC electrode offset. ``make input_range``
+sweeps a DC offset behind the electrodes at every corner (``doc/records/input_range.csv``, extracted
+core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - DC electrode offset
+     - Output DC
+     - 500 Hz gain
+     - Output common mode, tt / slow_cold / fast_hot
+     - Ripple
+   * - 0 mV
+     - 0 V
+     - 39.84 to 39.88 dB
+     - 897 / 809 / 985 mV
+     - under 0.3 mVpp
+   * - 4 mV
+     - 0.38 V
+     - 40.09 to 40.10 dB
+     - 894 / 837 / 965 mV
+     - 8 to 9 mVpp
+   * - 8 mV
+     - 0.76 to 0.77 V
+     - 40.28 to 40.34 dB
+     - 758 / 989 / 792 mV
+     - 16 to 18 mVpp
+   * - 10 mV
+     - 0.96 V
+     - 40.38 to 40.43 dB
+     - 662 / 1062 / 695 mV
+     - 20 to 23 mVpp
+
+Up to 4 mV the output common mode stays within 30 mV of its rest level. Beyond that the CMFB sense
+pairs saturate and the common mode moves by up to 250 mV at 10 mV, while the gain rises by 0.5 dB.
+Only positive offsets were swept, and the circuit is symmetric. Keep the electrode offset within
+plus or minus 4 mV until the DC servo of a later revision exists.
+
+Layout
+------
+
+Each drawn block is one Magic Tcl script under ``layout/`` that places the PDK's device generators.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Matching
+   * - chopper_in, chopper_fb
+     - 9.5 x 13.9 um, 9.5 x 12.9 um
+     - four gates in one row, mirrored about the centre, so every clock couples equally onto AP and AN
+       (YP and YN)
+   * - chopper_out
+     - 8.3 x 5.0 um
+     - as the other choppers, exact symmetry on CP and CN
+   * - cap_array
+     - 233.0 x 120.6 um
+     - whole columns of Cin_P and Cin_N (P N N P), common centroid, dummy ring, Cfb units at the east
+       edge so that Y crosses no S plate
+   * - first_stage
+     - 38.1 x 113.2 um
+     - pair in two rows D A B B A D over D B A A B D, sinks as a checkerboard, cascodes and loads
+       A B B A, CHload and its clocks at the top, 55 um from the pair
+
+``make coupling`` prints the extracted coupling of each chopper clock onto the P and N signal nodes
+(``doc/records/clock_coupling.txt``). Onto SP and SN it is below the extraction's resolution, onto AP,
+AN, YP and YN it is equal on both sides, and the largest difference, 0.027 fF, falls on the load
+sources in the current path.
+
+.. image:: img/layout_cap_array.png
+
+.. image:: img/layout_first_stage.png
+
+.. image:: img/layout_chopper_in.png
 
 Limitations
 -----------
 
-* The ripple misses its stretch limit. It is about 78 times the input pair's offset, because the
+* The ripple misses its stretch limit. It is about 80 times the input pair's offset, because the
   pseudo-resistors are far too slow to store that offset on the summing nodes.
-* At slow_cold the held-phase benches reach their operating point only through ngspice's transient
-  fallback, because the summing nodes connect to nothing stronger than about 1e-15 S with SETTLE and
-  PRESET off.
-* Edges of SETTLE and PRESET couple onto VCM_REF, which is a 225 kOhm resistor tap without decoupling.
-* The real-number model, the logic benches, the phase generator's flow and every layout are not built
-  yet. ``signoff/pending`` lists them.
+* The input chopper's on-resistance at slow_cold is 4.73 kOhm against its limit of 5 kOhm, since its
+  PMOS was halved to cut the residual offset spread.
+* The sinks carry most of the input noise. Lowering their share needs the same degeneration in the
+  bias block's NB reference.
+* The real-number model, the logic benches and the phase generator's flow are not built yet.
+  ``signoff/pending`` lists them.

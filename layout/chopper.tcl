@@ -82,3 +82,82 @@ proc pmos_wiring {x y width line_bottom line_top} {
     rectangle metal1 [expr {$x - 0.155}] [expr {$diff_top + 0.205}] [expr {$x + 0.155}] [expr {$line_top + 0.03}]
     via via1 $x [expr {($line_bottom + $line_top) / 2.0}]
 }
+
+# Draw four transmission gates as mirror images about x = 0, in the order P-jumper_p, N-jumper_p,
+# P-jumper_n, N-jumper_n. The jumpers are then mirrored, so every clock couples equally onto both.
+# The inner gates switch on inner_phase and the outer ones on the other phase.
+proc gate_chopper {cell track_p track_n jumper_p jumper_n inner_phase nmos_w nmos_l pmos_w pmos_l pitch} {
+    set columns [list [expr {-1.5 * $pitch}] [expr {-0.5 * $pitch}] [expr {0.5 * $pitch}] [expr {1.5 * $pitch}]]
+    lassign $columns x1 x2 x3 x4
+
+    set nmos [device sky130_fd_pr__nfet_01v8_lvt w $nmos_w l $nmos_l nf 1 topc 0 botc 1 viagt 100]
+    set pmos [device sky130_fd_pr__pfet_01v8_lvt w $pmos_w l $pmos_l nf 1 topc 1 botc 0 viagb 100]
+    load $cell
+
+    # Stack the PMOS row 1 um of gap above the NMOS tap ring
+    set nmos_ring [nmos_ring $nmos_w]
+    set pmos_ring [pmos_ring $pmos_w]
+    set nwell_half [expr {$pmos_w / 2.0 + 0.92}]
+    set nwell_bottom [expr {$nmos_ring + 1.0}]
+    set pmos_y [expr {$nwell_bottom + $nwell_half}]
+
+    foreach x $columns {
+        place $nmos $x 0
+        place $pmos $x $pmos_y
+    }
+
+    # Set the clock lines below and above the rows, and the signal tracks between them
+    set nmos_inner [list [expr {-$nmos_ring - 0.5}] [expr {-$nmos_ring - 0.2}]]
+    set nmos_outer [list [expr {-$nmos_ring - 1.1}] [expr {-$nmos_ring - 0.8}]]
+    set pmos_inner [list [expr {$pmos_y + $pmos_ring + 0.2}] [expr {$pmos_y + $pmos_ring + 0.5}]]
+    set pmos_outer [list [expr {$pmos_y + $pmos_ring + 0.8}] [expr {$pmos_y + $pmos_ring + 1.1}]]
+    set strap_top [expr {$pmos_y - $pmos_w / 2.0 - 0.18 + 0.32}]
+    set track_a [expr {$nmos_ring + 0.2}]
+    set track_b [expr {$nmos_ring + 1.0}]
+    set jumper [expr {$nmos_ring + 0.6}]
+
+    puts "$cell: wiring gates"
+
+    # Wire each gate to its straps and clock lines
+    foreach x $columns {
+        if {$x == $x2 || $x == $x3} {
+            set nline $nmos_inner
+            set pline $pmos_inner
+        } else {
+            set nline $nmos_outer
+            set pline $pmos_outer
+        }
+        nmos_wiring $x $nmos_w $strap_top {*}$nline
+        pmos_wiring $x $pmos_y $pmos_w {*}$pline
+    }
+
+    # Merge the wells of the PMOS row
+    rectangle nwell [expr {$x1 - 1.155}] [expr {$pmos_y - $nwell_half}] [expr {$x4 + 1.155}] [expr {$pmos_y + $nwell_half}]
+
+    # Drop the crossing tracks onto their straps
+    foreach {x y} [list $x1 $track_a $x3 $track_a] {
+        via via2 [expr {$x - 0.28}] $y
+    }
+    foreach {x y} [list $x2 $track_b $x4 $track_b] {
+        via via2 [expr {$x + 0.28}] $y
+    }
+
+    puts "$cell: labelling ports"
+
+    # Draw the jumpers, tracks, lines and rails as labelled ports
+    pin $track_p metal3 [expr {$x1 - 0.465}] [expr {$track_a - 0.2}] [expr {$x3 - 0.1}] [expr {$track_a + 0.2}]
+    pin $track_n metal3 [expr {$x2 + 0.1}] [expr {$track_b - 0.2}] [expr {$x4 + 0.465}] [expr {$track_b + 0.2}]
+    pin $jumper_p metal2 [expr {$x1 + 0.1}] [expr {$jumper - 0.15}] [expr {$x2 - 0.1}] [expr {$jumper + 0.15}]
+    pin $jumper_n metal2 [expr {$x3 + 0.1}] [expr {$jumper - 0.15}] [expr {$x4 - 0.1}] [expr {$jumper + 0.15}]
+    foreach phase {PH1 PH2} {
+        if {$phase eq $inner_phase} {
+            pin $phase metal2 [expr {$x2 - 0.6}] [lindex $nmos_inner 0] [expr {$x3 + 0.6}] [lindex $nmos_inner 1]
+            pin ${phase}B metal2 [expr {$x2 - 0.6}] [lindex $pmos_inner 0] [expr {$x3 + 0.6}] [lindex $pmos_inner 1]
+        } else {
+            pin $phase metal2 [expr {$x1 - 0.6}] [lindex $nmos_outer 0] [expr {$x4 + 0.6}] [lindex $nmos_outer 1]
+            pin ${phase}B metal2 [expr {$x1 - 0.6}] [lindex $pmos_outer 0] [expr {$x4 + 0.6}] [lindex $pmos_outer 1]
+        }
+    }
+    pin VDD metal1 [expr {$x1 - 0.865}] [expr {$pmos_y - $pmos_ring - 0.03}] [expr {$x4 + 0.865}] [expr {$pmos_y - $pmos_ring + 0.2}]
+    pin VSS metal1 [expr {$x1 - 0.765}] [expr {$nmos_ring - 0.2}] [expr {$x4 + 0.765}] [expr {$nmos_ring + 0.03}]
+}
