@@ -75,6 +75,11 @@ Run: ``signoff run signoff/frontend.toml`` of 2026-12-24, extracted core, all th
      - 0.33 uV
      - 8.4 uV
      - at most 30 uV
+   * - Residual input offset at DT = 0
+     - 30 samples (``make offset_dt0``)
+     - 0.35 uV
+     - 9.0 uV
+     - at most 30 uV
    * - Residual input offset spread
      - tt, DT = 3, 100 samples (``make offset100``)
      - standard deviation 6.5 uV
@@ -154,8 +159,9 @@ because the summing nodes are held only by femtoampere currents, and single samp
 10 mV, while the summing-node offset stays within 1.9 mV at every corner.
 
 With chopping on and only the load chopper CHload held in one phase, the loads' mismatch is no
-longer chopped, and the residual offset of the shakedown samples at tt was 0.67 and 1.03 mV, about 30
-times the limit. ``make held_offset`` records every sample in ``doc/records/chload_held.csv``.
+longer chopped. The residual offset of the same 10 samples then reads 48 uV to 1.54 mV over the
+corners (worst at slow_cold, sample 9), up to 50 times the limit (``make held_offset``,
+``doc/records/chload_held.csv``, extracted core).
 
 Timing
 ------

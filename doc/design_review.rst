@@ -48,15 +48,16 @@ First review
      - High
      - CHload chops the load current sources together with CHout. The offset budget adds every
        unchopped term linearly.
-     - ``offset`` row, 10 mismatch samples at every corner. The datasheet figure with CHload held
-       comes later.
+     - ``offset`` row, 10 mismatch samples at every corner. ``make held_offset`` records the offset
+       with CHload held (up to 1.54 mV, ``doc/records/chload_held.csv``).
    * - R5
      - Chopped, Cin and Cfb act as switched-capacitor resistors (1.25 MOhm and 125 MOhm), so the
        amplifier is DC-coupled with a gain of 100 and an electrode offset beyond about 8 mV
        saturates it.
      - Medium
      - The datasheet states DC coupling and the input range. The DC servo comes later.
-     - ``startup`` bench, offset case (5 mV behind the electrodes).
+     - ``startup`` bench, offset case (5 mV behind the electrodes). ``make input_range``
+       (``doc/records/input_range.csv``).
    * - R6
      - A held-phase .noise run counts the pseudo-resistor noise at baseband, where chopping actually
        moves it to 20 kHz (about 2.2 uVrms wrongly in band).
@@ -148,9 +149,9 @@ Second review
      - The charge that CHin and CHfb leave on the floating plates lasts for the whole gap, so its
        offset grows with DT, and an offset row at one unstated DT can hide a miss at DT = 3.
      - Medium
-     - The chop bench and its mismatch samples run at DT = 3, the longest gap. A recorded run at
-       DT = 0 comes later.
-     - ``offset`` row.
+     - The chop bench and its mismatch samples run at DT = 3, the longest gap. At DT = 0 the same
+       10 samples a corner read at most 9.0 uV on the extracted core.
+     - ``offset`` row. ``make offset_dt0`` (``doc/records/offset_dt0.csv``).
 
 Changes made during the first cut
 ---------------------------------
