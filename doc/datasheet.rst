@@ -136,8 +136,13 @@ Run: ``signoff run signoff/frontend.toml`` of 2026-12-24, extracted core, all th
      - 159 mVpp
      - under 100 mVpp, missed
 
-The common-mode rejection at 50 Hz is recorded outside CI by ``make cmrr`` at every corner, 3 samples
-each, in ``doc/records/cmrr.csv``.
+   * - CMRR at 50 Hz (stretch)
+     - 3 samples a corner, ``make cmrr`` (``doc/records/cmrr.csv``)
+     - 98.1 dB
+     - 119.5 dB
+     - above 90 dB
+
+The CMRR row is recorded outside CI, on the extracted core, and read back by the sign-off.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so ``benches/noise.sp`` runs
 .noise with the choppers held in each phase, and ``scripts/noise_fold.py`` shifts every source between

@@ -71,7 +71,7 @@ built yet are on `signoff/pending`.
 | CHout overlap / CHfb break-before-make | 1 to 10 ns | 3.2 / 2.4 | 4.8 / 3.3 | 2.6 / 2.0 | met |
 | start-up, supply ramp and EN rise from S and OUT at VDD | at most 5 ms | 0.30 | 0.35 | 0.30 | met |
 | ripple at 20 kHz, worst of 10 mismatch samples (stretch) | under 100 mVpp | 158 | 156 | 159 | missed |
-| CMRR at 50 Hz, worst of 3 samples, `make cmrr` (stretch) | above 90 dB | see `doc/records/cmrr.csv` | | | recorded outside CI |
+| CMRR at 50 Hz, worst of 3 samples, `make cmrr` (stretch) | above 90 dB | 102.7 | 98.1 | 103.9 | met, recorded outside CI |
 | model agreement, logic bench, reset test, flow slack and violations | | | | | not built yet |
 
 Each drawn block meets its own row at every corner on its extracted layout, with zero DRC errors in
@@ -88,7 +88,9 @@ KLayout and Magic and an LVS match (`signoff run signoff/BLOCK.toml`, SIGNOFF PA
 Records made outside CI, each by one make target on the extracted core: the residual offset of 100
 samples at tt has a standard deviation of 6.5 uV and a worst sample of 17.9 uV (`make offset100`,
 `doc/records/offset100.csv`), and every block's shortest bench meets its rows at the crossings of the
-supply, temperature and process ranges (`make crossings`, `doc/records/crossings.md`).
+supply, temperature and process ranges (`make crossings`, `doc/records/crossings.md`). The CMRR row
+comes from `make cmrr` of 2026-12-24 on the extracted core (`doc/records/cmrr.csv`), which the sign-off
+reads as its `cmrr` bench.
 
 ## Commands
 
