@@ -124,6 +124,6 @@ Netgen, KLayout, GNU make, a C++ compiler and Python 3 with NumPy and pytest (th
 also use the klayout Python module, and the datasheet plots matplotlib). `.ci/run` installs the
 Debian packages it uses, builds the phase generator from source, runs `make test`, draws the core and
 then runs `signoff run` whole on every configuration in `signoff/`.
-On an 8-core machine the whole of `.ci/run` on a clean clone with an empty HOME took 27 minutes (run
-of 2026-12-24, with three cores taken by other runs), of which the front end's `signoff run` took 26
-and the five drawn blocks under a minute together.
+On an 8-core machine the whole of `.ci/run` on a clean clone with an empty HOME took 22 minutes (run
+of 2026-12-24), of which the front end's `signoff run` took 21 and the five drawn blocks under a
+minute together.
