@@ -1,6 +1,10 @@
 # leyden-chop front end
 
 PYTHON ?= /usr/bin/python3
+
+# Let a failing command inside a pipe to tee fail its recipe
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 SIGNOFF ?= signoff
 CONFIG := signoff/frontend.toml
 CORNERS := tt slow_cold fast_hot
