@@ -15,6 +15,7 @@ all: cosim
 
 include rtl/cosim.mk
 include records.mk
+include model/model.mk
 
 # Run the main job: chop bench at the typical corner
 chop: cosim layout
