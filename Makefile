@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/frontend.toml
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: all test chop signoff cmrr cap_array layout crossings offset100 offset_sensitivity coupling clean
+.PHONY: all deps test chop logic reset flow signoff cmrr cap_array layout crossings offset100 offset_sensitivity coupling plots clean
 
 all: cosim
 
@@ -17,13 +17,48 @@ include rtl/cosim.mk
 include records.mk
 include model/model.mk
 
+# Install the distribution's packages that the jobs, tests and plots use, when they are missing
+APT_PACKAGES := make g++ patch python3 python3-numpy python3-pytest python3-matplotlib iverilog
+TOOLS := signoff ngspice verilator magic netgen klayout iverilog
+SUDO := $(if $(filter 0,$(shell id -u)),,sudo)
+
+deps:
+	@missing=""; \
+	for package in $(APT_PACKAGES); do \
+	    dpkg -s $$package > /dev/null 2>&1 || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    echo "deps: installing$$missing"; \
+	    $(SUDO) apt-get update -qq && DEBIAN_FRONTEND=noninteractive $(SUDO) apt-get install -y -qq $$missing > /dev/null \
+	        || { echo "deps: apt-get could not install$$missing"; exit 1; }; \
+	fi
+	@for tool in $(TOOLS); do \
+	    command -v $$tool > /dev/null || { echo "deps: $$tool is missing, see the README's Tools"; exit 1; }; \
+	done
+	@echo "deps: all present"
+
 # Run the main job: chop bench at the typical corner
-chop: cosim layout
+chop: deps cosim layout
 	$(SIGNOFF) sim $(CONFIG) chop --corner tt
 
 # Run the project's tests
-test: cosim
+test: deps cosim
 	$(PYTHON) -m pytest -v tests
+
+# Redraw the datasheet's plots from the last sign-off run and the model's spectrum record
+plots: deps layout
+	$(PYTHON) scripts/plot_datasheet.py --spectrum $(MODEL_OUT)/spectrum/spectrum_density.txt
+	$(PYTHON) scripts/plot_layout.py
+
+# Run the phase generator's own benches: around the model, reset in Icarus, and through the flow
+logic: deps
+	bash scripts/logic_bench.sh
+
+reset: deps
+	bash scripts/reset_bench.sh
+
+flow: deps
+	bash flow/run.sh
 
 # Sign off every configuration
 signoff: cosim layout
