@@ -176,6 +176,7 @@ def model_parameters(blocks_log, held_log, held_ac, irn_uvrms):
 # Model runs
 
 def build_model(folder):
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     command = ["verilator", *VERILATOR_FLAGS, "-Mdir", str(folder / "obj")] + [str(ROOT / name) for name in MODEL_SOURCES]
     log("building the model with Verilator")
