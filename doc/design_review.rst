@@ -88,8 +88,14 @@ First review
      - A run that starts with the pair's offset already stored on S may report a ripple that is not
        the steady state.
      - Low
-     - The bench reports the drift of the summing nodes' differential voltage.
-     - ``chop`` bench prints ``s_drift_uv_per_ms``. A long model run comes with the model.
+     - The bench reports the drift of the summing nodes' differential voltage. A model run of 10 s
+       from a zero start, at fast_hot with the pair offset of the worst ripple sample (1.96 mV),
+       shows the pseudo-resistor loop storing that offset on S with a time constant of about 0.5 s.
+       The ripple falls from 174 mVpp in the first 2 ms to a steady 24.4 mVpp after 3 s, so the chop
+       bench reads the ripple before that loop has settled. At tt the pseudo-resistors are about 100
+       times larger, so the same settling should take about 100 times longer (not run).
+     - ``chop`` bench prints ``s_drift_uv_per_ms``. ``make model_ripple``
+       (``doc/records/model_ripple.csv``, model with fast_hot parameters from the extracted core).
    * - R11
      - A 6 ms run with an analog 2.56 MHz clock has half a million time points, and 40 such runs
        may not fit in CI.
@@ -252,7 +258,7 @@ itself. A1 and A4 are rules for the layout.
      - The drift figure compared the halves of one 500 Hz period, so it read the signal on S.
      - Low
      - The drift is the slope of a least-squares fit of constant, ramp and the 500 Hz harmonics.
-       R10 stays open until a long model run from a zero start exists.
+       R10 is decided by the model run recorded in ``doc/records/model_ripple.csv``.
      - Known-answer tests of ``scripts/chop_measure.py`` with a 500 Hz component on S, in both signs.
    * - A6
      - The offsets of 100 samples at tt had a standard deviation of 14.0 uV and three samples beyond

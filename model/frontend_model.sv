@@ -30,7 +30,7 @@ module frontend_model (
     real vos_res  = 0.0;        // offset after CHout, referred to S
     real noise_density = 64.7e-9; // input noise density, V/rtHz, flat up to the noise corner
     real noise_corner = 8e3;    // two poles that keep the chopper from folding the source's own noise
-    real swing    = 1.5;        // differential output limit
+    real swing    = 1.5;        // differential output limit, assumed and not simulated
     real step     = 195.3125e-9;
     longint unsigned noise_seed = 64'd1;
 

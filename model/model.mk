@@ -33,13 +33,14 @@ model_linearity: $(MODEL_OUT)/tt_params.txt
 
 # The planted Miller capacitor slip on a copy: the bandwidth row and the model's bandwidth
 FAULT_TREE := $(MODEL_OUT)/fault/tree
+MISSED := model_fault: signoff sim ended non-zero, as a missed row makes it; the record checks the figures
 model_fault: $(MODEL_OUT)/tt_params.txt
 	rm -rf $(FAULT_TREE) && mkdir -p $(FAULT_TREE)/build
 	cp -r circuits benches scripts model rtl signoff tests $(FAULT_TREE)/
 	cp -r build/gds build/cosim $(FAULT_TREE)/build/
 	cd $(FAULT_TREE) && patch -p1 < tests/faults/miller_cap_double.patch
-	cd $(FAULT_TREE) && $(SIGNOFF) sim $(CONFIG) model --corner tt --out ../model | tee ../model.log
-	cd $(FAULT_TREE) && $(SIGNOFF) sim $(CONFIG) ac --corner tt --out ../ac | tee ../ac.log
+	cd $(FAULT_TREE) && ($(SIGNOFF) sim $(CONFIG) model --corner tt --out ../model || echo "$(MISSED)") | tee ../model.log
+	cd $(FAULT_TREE) && ($(SIGNOFF) sim $(CONFIG) ac --corner tt --out ../ac || echo "$(MISSED)") | tee ../ac.log
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt --out $(MODEL_OUT)/tt_ac | tee $(MODEL_OUT)/tt_ac.log
 	$(PYTHON) scripts/fault_record.py --product $(MODEL_OUT)/tt.log $(MODEL_OUT)/tt_ac.log \
 	    --fault $(MODEL_OUT)/fault/model.log $(MODEL_OUT)/fault/ac.log \

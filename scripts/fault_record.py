@@ -13,7 +13,7 @@ class RecordError(Exception):
 
 
 def bench_figures(path):
-    """Figures of the one 'BENCH CORNER: name=value, ...' line of a signoff sim log."""
+    """Figures of the one 'BENCH CORNER: name=value, ...' line of a signoff sim log, ranges left out."""
     text = Path(path).read_text() if Path(path).is_file() else ""
     lines = re.findall(r"^(\w+) (\w+): (\w+=.*)$", text, re.MULTILINE)
     if len(lines) != 1:
@@ -22,6 +22,8 @@ def bench_figures(path):
     figures = {}
     for item in body.split(", "):
         name, _, value = item.partition("=")
+        if ".." in value:
+            continue
         try:
             figures[f"{bench}.{name}"] = float(value)
         except ValueError:

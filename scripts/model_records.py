@@ -118,9 +118,9 @@ def spectrum_record(binary, params, folder, seconds):
 def linearity_record(binary, params, folder, amplitudes_mvpp):
     rows = []
     for amplitude in amplitudes_mvpp:
-        table = run_model(binary, params, folder / "linearity.txt", mode="chop", stop_ms=6.05, record_from_ms=1.99,
+        table = run_model(binary, params, folder / "linearity.txt", mode="chop", stop_ms=14.05, record_from_ms=9.99,
                           amplitude=amplitude * 0.5e-3)
-        grid, wave = resample(table, 2.0e-3, 6.0e-3, 20e-9)
+        grid, wave = resample(table, 10.0e-3, 14.0e-3, 20e-9)
         fundamental = abs(phasor(grid, wave["vout"], SIGNAL_HZ))
         gain = fundamental / abs(phasor(grid, wave["vin"], SIGNAL_HZ))
         harmonics = math.sqrt(sum(abs(phasor(grid, wave["vout"], k * SIGNAL_HZ)) ** 2 for k in range(2, 6)))
@@ -181,7 +181,8 @@ def main():
             amplitudes = [float(value) for value in args.amplitudes.split(",")]
             rows = linearity_record(binary, params, folder, amplitudes)
             comments.append("500 Hz differential amplitude swept behind the electrode model, noiseless, "
-                            "2 to 6 ms after reset; the model's only nonlinearity is its output limit")
+                            "10 to 14 ms after reset; the model's only nonlinearity is its output limit "
+                            "of 1.5 V, an assumed value")
             write_record(output, args.command, comments, ["input_mvpp", "gain_db", "thd_db", "peak_output_mv"], rows)
     except (BenchError, MeasureError, OSError, ValueError, KeyError) as error:
         print(f"model_records: error: {error}", file=sys.stderr)

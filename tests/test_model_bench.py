@@ -185,7 +185,8 @@ def test_read_parameters_garbled(tmp_path):
 
 def test_fault_record(tmp_path):
     print("figures of the product and the fault, one corner")
-    (tmp_path / "product.log").write_text("model tt: model_bw_khz=4.8, gain_error_db=0.07\nrow model_gain, met\n")
+    (tmp_path / "product.log").write_text("model tt: ugf=1.5..2.5, model_bw_khz=4.8, gain_error_db=0.07\n"
+                                          "row model_gain, met\n")
     (tmp_path / "fault.log").write_text("model tt: model_bw_khz=2.5, gain_error_db=0.08\n")
     (tmp_path / "other.log").write_text("model fast_hot: model_bw_khz=2.5\n")
     output = tmp_path / "record.csv"
@@ -195,6 +196,7 @@ def test_fault_record(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "model.model_bw_khz,4.8,2.5" in output.read_text()
+    assert "ugf" not in output.read_text()
     result = subprocess.run([sys.executable, str(ROOT / "scripts/fault_record.py"), "--product",
                              str(tmp_path / "product.log"), "--fault", str(tmp_path / "other.log"), *arguments],
                             capture_output=True, text=True)
