@@ -2,16 +2,25 @@ Datasheet
 =========
 
 The leyden-chop front end is a capacitively coupled chopper instrumentation amplifier for ECG and
-EMG electrodes. Its gain of 100 (40 dB) is set by Cin = 10 pF and Cfb = 100 fF. The input chopper
-modulates the electrode signal to 20 kHz ahead of Cin, the output chopper demodulates it at the
-folding nodes of the first stage, and the feedback chopper returns the output to the modulated
+EMG electrodes on SKY130. Its gain of 100 (40 dB) is set by Cin = 10 pF and Cfb = 100 fF. The input
+chopper modulates the electrode signal to 20 kHz ahead of Cin, the output chopper demodulates it at
+the folding nodes of the first stage, and the feedback chopper returns the output to the modulated
 domain ahead of Cfb. The input pair's offset and flicker noise therefore appear at 20 kHz, where
-they leave a ripple on the output instead of a DC error.
+they leave a ripple on the output instead of a DC error. A load chopper (CHload) chops the PMOS loads
+of the first stage together with the output chopper, so their mismatch is removed too.
 
-The choppers, the capacitor array and the first stage are drawn and extracted. Every figure of the
-front end below comes from a simulation in which those five blocks are their extracted netlists
-(capacitance only) and the bias, second stage, pseudo-resistors and clock buffers are schematics
-with estimated wire loads. This is called the extracted core below.
+The OTA has two stages: a folded-cascode first stage with an LVT PMOS input pair (gm1 about 50 uS)
+and class A Miller second stages with a continuous-time common-mode feedback to VCM_REF = VDD/2.
+Back-to-back pseudo-resistors across each Cfb set the summing-node common mode. A small synthesised
+phase generator divides the 2.56 MHz clock by 128, inserts the input chopper's dead time and runs the
+start-up sequence.
+
+The choppers, the capacitor array and the first stage are drawn and extracted. Every transistor
+figure of the front end below comes from a simulation in which those five blocks are their extracted
+netlists (capacitance only) and the bias, second stage, pseudo-resistors and clock buffers are
+schematics with estimated wire loads. This is called the extracted core below. A real-number
+SystemVerilog model of the whole front end, described in its own section, takes its parameters from
+simulations of the same netlists at each corner.
 
 Pins
 ----
@@ -50,12 +59,33 @@ Pins
      - digital out
      - high once VDD and IBIAS are up, releases the phase generator's reset
 
+Operation
+---------
+
+Apply VDD, the 5 uA bias current into IBIAS and the 2.56 MHz clock, and set EN high. The phase
+generator is held in reset while EN or READY is low and leaves it two clocks after both are high, so
+EN can be strapped high through the supply ramp. After reset, PRESET ties the summing nodes to
+VCM_REF for four chopping periods (200 us), and SETTLE then holds them near VCM_REF through about
+20 MOhm until the middle of phase 1 of the 33rd period (about 1.61 ms). From then on the output
+follows the electrodes with a gain of 100. The outputs settle to within 10 mV of their final level
+within 0.35 ms of the supply ramp or of EN at every corner (see Start-up), and the gain and offset
+figures below are read from 2 ms on.
+
+DT sets the input chopper's dead time to DT + 1 clock periods (390 ns to 1.56 us). Every figure below
+is taken at DT = 3, which gives the most time for the switch charge to settle, and the residual offset
+at DT = 0 is given too. DT may be changed while running, and the new gap applies from the next
+chopping period.
+
+The amplifier is DC-coupled for electrode offsets (see Input range), so the electrode offset must stay
+within plus or minus 4 mV.
+
 Characteristics
 ---------------
 
-Run: ``signoff run signoff/frontend.toml`` of 2026-12-24, extracted core, all three corners
-(tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, 0 C, resistors and capacitors high; fast_hot: ff, 1.98 V,
-70 C, resistors and capacitors low). Mismatch rows use 10 fixed-seed samples a corner.
+Run: ``signoff run signoff/frontend.toml`` of 2026-12-24 (SIGNOFF PASS), extracted core, all three
+corners (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, 0 C, resistors and capacitors high; fast_hot: ff,
+1.98 V, 70 C, resistors and capacitors low). Mismatch rows use 10 fixed-seed samples a corner.
+Records made outside CI name their make target and record file.
 
 .. list-table::
    :header-rows: 1
@@ -125,32 +155,93 @@ Run: ``signoff run signoff/frontend.toml`` of 2026-12-24, extracted core, all th
      - 77.8 uW
      -
      - at most 250 uW
+   * - Standby current from VDD
+     - EN low, ``make standby`` (``doc/records/standby.csv``)
+     - 0.03 nA
+     - 714 nA
+     -
    * - Start-up
      - supply ramp with EN high, and EN rise from S and OUT at VDD
      - 0.30 ms
      - 0.35 ms
      - at most 5 ms
+   * - Model against transistors
+     - magnitude of the 500 Hz gain difference
+     - 0.070 dB
+     - 0.097 dB
+     - at most 0.2 dB
    * - Output ripple at 20 kHz (stretch)
-     - 30 samples
+     - 30 samples, read from 2 to 4 ms
      - 0.16 mVpp
      - 159 mVpp
      - under 100 mVpp, missed
-
    * - CMRR at 50 Hz (stretch)
      - 3 samples a corner, ``make cmrr`` (``doc/records/cmrr.csv``)
      - 98.1 dB
      - 119.5 dB
      - above 90 dB
+   * - PSRR at 50 Hz
+     - 3 samples a corner, ``make psrr`` (``doc/records/psrr.csv``)
+     - PSRR_MIN
+     - PSRR_MAX
+     -
 
 The CMRR row is recorded outside CI, on the extracted core, and read back by the sign-off.
-
-The noise figure is an estimate. ngspice has no periodic noise analysis, so ``benches/noise.sp`` runs
-.noise with the choppers held in each phase, and ``scripts/noise_fold.py`` shifts every source between
-the choppers by the odd harmonics of 20 kHz (up to the 19th) before integrating.
 
 .. image:: img/chop_tt.png
 
 .. image:: img/gain_held.png
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate. ``benches/noise.sp`` runs
+.noise with the choppers held in each phase, and ``scripts/noise_fold.py`` shifts every source between
+the input and output choppers by the odd harmonics of 20 kHz (up to the 19th) before integrating over
+0.5 Hz to 1 kHz. The held-phase density is flicker noise up to tens of kHz, which chopping
+moves to 20 kHz and beyond. The dashed lines give the flat density that carries the chopped estimate
+over the band: 65 nV/rtHz at tt, 63 nV/rtHz at slow_cold and 69 nV/rtHz at fast_hot (the sign-off
+run above). The NMOS sinks of the first stage carry most of it.
+
+.. image:: img/noise_density.png
+
+Start-up
+--------
+
+The start-up bench ramps VDD with EN high from time zero, and in a second case raises EN with the
+summing nodes and outputs forced to VDD. The figure is the time until the output common mode and the
+chopping-period average of the differential output stay within 10 mV of their final values:
+0.30 ms at tt and fast_hot and 0.35 ms at slow_cold (limit 5 ms).
+
+.. image:: img/startup.png
+
+Power-down
+----------
+
+With EN low the bias block turns every current off, the outputs are pulled to VSS, and the phase
+generator parks the choppers in phase 1 with SETTLE and PRESET on. ``make standby`` runs the whole
+front end for 200 us with EN low and the clock running, and averages the current from VDD over the
+last 100 us (``doc/records/standby.csv``, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current from VDD
+     - Current into IBIAS
+   * - tt
+     - 5.8 nA
+     - 5.05 uA
+   * - slow_cold
+     - 0.03 nA
+     - 5.05 uA
+   * - fast_hot
+     - 714 nA
+     - 5.06 uA
+
+The fast_hot figure is leakage at 70 C. The IBIAS pin still sinks the bench current, because its
+diode-connected input device is not switched, so the chip's bias generator must be turned off with
+EN to save those 5 uA.
 
 Offsets with the choppers held
 ------------------------------
@@ -173,10 +264,10 @@ Timing
 
 The phase generator divides CLK by 128. With g = DT + 1, PH1 is high for counts g to 63 and PH2 for
 counts 64 + g to 127. The output and load choppers, and the feedback chopper, change only at the make
-edge of PH1 and PH2: the output and load choppers make before they break (2.5 to 4.7 ns of overlap),
+edge of PH1 and PH2: the output and load choppers make before they break (2.6 to 4.8 ns of overlap),
 and the feedback chopper breaks before it makes (about 2 ns), so the loop stays closed through the
 input chopper's gap. After reset, PRESET ties the summing nodes to VCM_REF for four chopping periods,
-and SETTLE holds them near VCM_REF through about 9 MOhm until the middle of the 33rd period's phase 1
+and SETTLE holds them near VCM_REF through about 20 MOhm until the middle of the 33rd period's phase 1
 (about 1.61 ms).
 
 .. list-table::
@@ -206,6 +297,48 @@ and SETTLE holds them near VCM_REF through about 9 MOhm until the middle of the 
      - 2.4 ns
      - 3.3 ns
      - 2.0 ns
+
+Phase generator
+---------------
+
+``rtl/phase_gen.sv`` is verified by three benches of its own, each run once by the sign-off:
+
+* ``logic``: a self-checking testbench in Verilator (``rtl/tb/phase_gen_tb.sv``) around the
+  real-number model. It checks the divide ratio, the gap for each DT, that PH1 and PH2 never overlap,
+  that the output and feedback chopper phase changes at every make edge and nowhere else, PRESET and
+  SETTLE in order after reset, a DT change while running, EN and READY dropped while running, and
+  that the model's output is the input times 100 (39.5 to 40.5 dB) once settled. 0 failures.
+* ``reset``: an Icarus testbench (``rtl/tb/phase_gen_reset_tb.sv``) that starts every register
+  unknown and runs EN high through a READY rise, EN low and both low. 0 unknown outputs.
+* ``flow``: ``flow/run.sh`` (``make flow``) takes the logic through the stock OpenROAD flow on sky130_fd_sc_hd,
+  routed, and times it with the routed parasitics at both supply ends with a 5% derate. The kit's
+  Liberty stops at 1.60 V (ss_100C_1v60) and 1.95 V (ff_n40C_1v95), so these stand for the slow end
+  (1.62 V) and the fast end (1.98 V); no library covers 1.98 V. The flow's routing DRC, the platform's
+  KLayout deck, Magic's full deck, the antenna check and the unrouted-net count all give 0. The
+  cells clkdlybuf4s15 and a2111oi_0 are kept out, because the platform's GDS of them fails licon.8a
+  in Magic.
+
+The figures below come from ``make flow`` of 2026-12-24 (``build/flow``), after the cells were kept
+out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Worst setup slack (output budget at the slow corner)
+     - 7.81 ns
+     - at least 0
+   * - Worst hold slack (removal at the fast corner)
+     - 0.103 ns
+     - at least 0
+   * - Violations
+     - 0
+     - 0
+   * - Cells, die
+     - 88 cells besides fill and taps, 62.2 x 62.2 um
+     -
 
 Input range
 -----------
@@ -249,6 +382,208 @@ pairs saturate and the common mode moves by up to 250 mV at 10 mV, while the gai
 Only positive offsets were swept, and the circuit is symmetric. Keep the electrode offset within
 plus or minus 4 mV until the DC servo of a later revision exists.
 
+Supply and common-mode rejection
+--------------------------------
+
+``make psrr`` runs the chopping front end with 100 mVpp of 50 Hz on VDD and a 500 Hz, 1 mVpp
+differential tone, and refers the differential output at 50 Hz to the input through the 500 Hz gain
+(``doc/records/psrr.csv``, 3 mismatch samples a corner, extracted core). ``make cmrr`` does the same
+with 100 mVpp of 50 Hz common mode on both electrodes (``doc/records/cmrr.csv``).
+
+PSRR_TABLE
+
+Real-number model
+-----------------
+
+``model/frontend_model.sv`` is a real-number SystemVerilog model of the analog front end, driven by
+the phase generator's own outputs. It runs in Verilator and Icarus and takes one step on every edge
+of CLK (195 ns). Every quantity is differential, with each capacitor and resistor one side's value.
+In each step it conserves the charge on the summing nodes S:
+
+* Cin (vS - vA) + Cfb (vS - vY) + Cp vS changes only by the current through the pseudo-resistors Rp
+  (S to Y), and through the settle or preset devices (S to VCM_REF) while SETTLE or PRESET is on.
+* While the input chopper is closed, A is the electrode pin, crossed in phase 2, and the pins and S
+  are solved together, with each electrode as 51 kOhm in parallel with 47 nF. The charge that Cin
+  takes from the pins at every reversal is the switched-capacitor resistance of 1/(4 fchop Cin).
+  During the gap A floats and keeps the charge on Cin.
+* Y is the output, crossed in phase 2 by the feedback chopper.
+* The first stage's current gm1 (vS + Vos,pair), multiplied by the output chopper's sign, plus the
+  unchopped offset Vos,rest, is integrated on the Miller capacitor Cm with a DC gain A0, followed by
+  a second pole f2 and an output limit of 1.5 V. The limit is assumed and is not taken from a
+  simulation.
+* Input-referred noise is a seeded Gaussian source, flat at the density from .noise up to two poles
+  at 8 kHz, so that the chopper does not fold it a second time.
+
+The pair's offset, chopped by the output chopper, leaves a triangle of about gm1 Vos,pair / (2 fchop
+Cm) peak to peak on the output, which is the ripple.
+
+The ``model`` bench (``scripts/model_bench.py``) finds the parameters at each corner from simulations
+of the same netlists that the sign-off uses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Simulation
+   * - Cin, Cfb
+     - AC of the extracted capacitor array, A, Y and S driven in turn (``benches/model/blocks.sp``)
+   * - Cp
+     - charge balance at S in a closed-loop AC of the whole front end held in phase 1, at 1 kHz
+       (``benches/model/held.sp``)
+   * - gm1 / Cm, A0, f2
+     - the same AC, OTA output over the S voltage: unity-gain frequency, lowest-frequency gain, and
+       the phase lag beyond 90 deg at a tenth of the unity-gain frequency
+   * - Cm
+     - AC of the second stage's Miller capacitors as the netlist gives them
+   * - Rp, settle and preset resistance
+     - AC of the pseudo-resistor block with its own bias, SETTLE low, SETTLE high, PRESET on
+   * - Vos,pair and Vos,rest
+     - output offsets with the choppers held in phase A and B: half their difference and minus half
+       their sum
+   * - noise density
+     - the noise bench's folded estimate over 0.5 Hz to 1 kHz, divided by the square root of the
+       bandwidth
+
+The bench then runs the model with the chop bench's stimulus (500 Hz, 1 mVpp through the electrode
+model, DT = 3, noise off) and runs the transistors' chop deck in the same command, and prints the
+magnitude of the difference of the two 500 Hz gains. The model's bandwidth comes from a sine sweep
+with the choppers held in phase 1, and its noise from 2 s of its output with no input.
+
+
+Model and transistors side by side, from the ``model`` bench of the sign-off run above (the
+transistor gain is the chop deck run inside the same command; the held bandwidth and noise of the
+transistors are the ``ac`` and ``noise`` benches of the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Gain, model / transistors
+     - 39.951 / 39.881 dB
+     - 39.941 / 39.844 dB
+     - 39.959 / 39.877 dB
+   * - Gain error (the row)
+     - 0.070 dB
+     - 0.097 dB
+     - 0.082 dB
+   * - Bandwidth, held phase, model / transistors
+     - 4.83 / 4.89 kHz
+     - 4.47 / 4.53 kHz
+     - 5.26 / 5.17 kHz
+   * - Input noise, model output / .noise estimate
+     - 2.03 / 2.05 uVrms
+     - 1.98 / 2.00 uVrms
+     - 2.17 / 2.18 uVrms
+   * - Residual offset, model / transistors, no mismatch
+     - 0.82 / 0.59 uV
+     - 0.93 / 0.91 uV
+     - 0.72 / 0.13 uV
+   * - Ripple, model / transistors, no mismatch
+     - 0.02 / 0.20 mVpp
+     - 0.02 / 0.12 mVpp
+     - 0.05 / 0.28 mVpp
+   * - Cin, Cfb, Cp
+     - 10.49 pF, 104.8 fF, 0.95 pF
+     - 11.94 pF, 119.4 fF, 0.93 pF
+     - 9.16 pF, 91.5 fF, 0.74 pF
+   * - gm1, Cm
+     - 51.9 uS, 15.6 pF
+     - 53.2 uS, 17.5 pF
+     - 49.4 uS, 13.8 pF
+   * - A0, f2
+     - 129 dB, 2.8 MHz
+     - 129 dB, 5.0 MHz
+     - 128 dB, 1.9 MHz
+   * - Pseudo-resistor Rp, settle resistance
+     - 27 TOhm, 20.2 MOhm
+     - 21 TOhm, 20.2 MOhm
+     - 284 GOhm, 24.5 MOhm
+   * - Noise density
+     - 64.7 nV/rtHz
+     - 63.2 nV/rtHz
+     - 69.1 nV/rtHz
+
+The model reads about 0.08 dB more gain than the transistors at every corner. It leaves out the
+switches' on-resistance, their charge injection and the feedback chopper's 2 ns break. Without
+mismatch the transistors' ripple comes mostly from clock feedthrough and switch charge, which the
+model does not have, so the model's ripple is only the pair-offset triangle. Its noise is the .noise
+estimate put back as a source, so the agreement in that row shows only that the source is scaled
+right.
+
+Records made on the model, each by one make target, with the parameters of a ``model`` bench run at
+that corner:
+
+* ``make model_ripple`` (``doc/records/model_ripple.csv``): 10 s at fast_hot from a zero start, with
+  the pair offset of the worst ripple sample (fast_hot sample 8, 1.96 mV, from the held-phase record).
+  The ripple falls from 174 mVpp in the first 2 ms, where the chop bench reads 159 mVpp on the
+  transistors, to a steady 24.4 mVpp after about 3 s. The pseudo-resistors store the pair's offset on
+  S with a time constant of about 0.5 s at fast_hot. At tt they are about 100 times larger, so the
+  same settling should take about 100 times longer (not run).
+* ``make model_spectrum`` (``doc/records/model_spectrum.csv``): 4 s of output at tt with the chop
+  stimulus and noise. Gain 39.95 dB, THD -69 dB, SNR 44.9 dB in 0.5 Hz to 1 kHz for 1 mVpp, input
+  noise 2.02 uVrms.
+* ``make model_linearity`` (``doc/records/model_linearity.csv``): the gain at tt stays at 39.95 dB
+  within 0.01 dB from 1 to 30 mVpp and drops once the output reaches the model's assumed 1.5 V limit
+  (35 mVpp). The model has no other nonlinearity, so this record shows only where the output limits.
+  The transistors' large-signal behaviour is in Input range.
+* ``make model_fault`` (``doc/records/model_fault.csv``): the planted Miller capacitor fault (44 x 88
+  um units instead of 44 x 44 um) on a copy at tt. Cm goes from 15.6 to 31.1 pF, and the model's
+  bandwidth falls from 4.83 to 2.42 kHz with the transistors' from 4.89 to 2.52 kHz, which fails the
+  bandwidth row.
+
+.. image:: img/model_spectrum.png
+
+Changes from the organic reference design
+-----------------------------------------
+
+This design departs from the all-PMOS organic-transistor front end described in the Core Solver
+Overview (sections chopper.py, Front-end stimulus, corners.py and Calibration Status). That design
+has a fully differential core with a cross-coupled positive-feedback load, an eight-switch PMOS
+commutator chopper at 225 Hz with finite break-before-make edges, and AC coupling to the dry
+electrodes. Its calibrated figures are 21.37 dB of gain and 12.59 uVrms of input noise chopped, and
+22.9 dB, 549 Hz and 37 uVrms unchopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - Gain set by Cin/Cfb in a closed loop, instead of by a cross-coupled positive-feedback load
+     - Complementary SKY130 devices give a stable loop with an exact gain of 100, and there is no
+       latch state to screen for. The mismatch samples of the offset row show that no sample rails.
+   * - Complementary devices with an LVT PMOS input pair and LVT transmission gates in the input and
+       feedback choppers
+     - At slow_cold a regular pfet_01v8 of W/L 20/1 needs Vsg = 1.03 V at 1 uA, above the 0.81 V
+       left by a VDD/2 input common mode, and a regular gate of W = 4 um has 69 kOhm at 0.9 V.
+   * - Input chopper ahead of Cin, and a third chopper CHfb on the feedback capacitors
+     - The summing nodes are in the modulated domain, so the feedback must be modulated again before
+       Cfb.
+   * - Output and load choppers switch at the make edge of the input and feedback choppers, make
+       before break by a few ns, and hold their phase through the gap
+     - A gap at the folding nodes collapses them, and an overlap for the whole gap lets the unchopped
+       cascode mismatch act for g of every 64 clocks.
+   * - A fourth chopper CHload at the sources of the PMOS load cascodes
+     - Without it the loads' mismatch is unchopped and would need thousands of um2 a device to stay
+       under 10 uV.
+   * - Break-before-make only in the input and feedback choppers
+     - They keep the reference's finite break-before-make edges, since an overlap would short the
+       electrodes or the outputs. The output and load choppers overlap instead, because a gap
+       collapses the folding nodes.
+   * - Chopping at 20 kHz instead of 225 Hz
+     - The chopping frequency must lie well above the 1 kHz signal band and the pair's flicker
+       corner. A higher chopping frequency also makes the ripple smaller, because the pair's offset
+       is integrated on Cm for half a period.
+   * - DC coupling through the chopped capacitors, instead of AC coupling at the electrodes
+     - Chopped, Cin and Cfb act as switched-capacitor resistors of 1.25 and 125 MOhm, so the gain is
+       100 down to DC. The input range is therefore plus or minus 4 mV of electrode offset, until a
+       DC servo is added.
+   * - A phase generator with a synchronised reset, PRESET and SETTLE
+     - The summing nodes would otherwise keep the supply ramp's charge for seconds to hours, and
+       the near-threshold settle devices cannot bring them from a rail.
+
 Layout
 ------
 
@@ -290,11 +625,19 @@ sources in the current path.
 Limitations
 -----------
 
-* The ripple misses its stretch limit. It is about 80 times the input pair's offset, because the
-  pseudo-resistors are far too slow to store that offset on the summing nodes.
+* The ripple misses its stretch limit on the transistors, 159 mVpp worst of 30 samples read from
+  2 to 4 ms. It is about 80 times the input pair's offset. The model shows the pseudo-resistors
+  storing that offset on the summing nodes within seconds at fast_hot, down to 24 mVpp, and about
+  100 times more slowly at tt.
+* The amplifier is DC-coupled for electrode offsets. Keep them within plus or minus 4 mV.
 * The input chopper's on-resistance at slow_cold is 4.73 kOhm against its limit of 5 kOhm, since its
   PMOS was halved to cut the residual offset spread.
 * The sinks carry most of the input noise. Lowering their share needs the same degeneration in the
   bias block's NB reference.
-* The real-number model, the logic benches and the phase generator's flow are not built yet.
-  ``signoff/pending`` lists them.
+* The noise figure is an estimate from .noise in the held phases, since ngspice has no periodic noise
+  analysis.
+* The bias, second stage, pseudo-resistors and clock buffers are schematics with estimated wire
+  loads. Only the core is drawn.
+* The IBIAS pin still sinks its 5 uA with EN low.
+* The model's output limit of 1.5 V is assumed, and the model has no switch resistance, charge
+  injection or clock feedthrough.

@@ -31,3 +31,8 @@ export NUM_CORES = 2
 RULES_DIR = $(PDK_ROOT)/sky130A/libs.tech/openlane
 SLOW_RCX_RULES = $(RULES_DIR)/rules.openrcx.sky130A.max.calibre
 FAST_RCX_RULES = $(RULES_DIR)/rules.openrcx.sky130A.min.calibre
+
+# Keep out the cells whose copy in the flow's platform GDS fails licon.8a in Magic's full deck,
+# while the kit's own copy of the same cells is clean
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+    sky130_fd_sc_hd__a2111oi_0

@@ -141,7 +141,17 @@ def read_layout(path):
     return counts
 
 
-def figures(timing_paths, drc_path, metrics_path, layout_drc_path, layout_path):
+def read_magic_drc(path):
+    lines = [line for line in read_text(path).splitlines() if line.strip()]
+    if len(lines) != 1:
+        raise ReportError(f"{path}: {len(lines)} lines, not one 'magic_drc_errors N'")
+    words = lines[0].split()
+    if len(words) != 2 or words[0] != "magic_drc_errors":
+        raise ReportError(f"{path}:1: unread line {lines[0]!r}")
+    return to_count(words[1], f"{path}:1")
+
+
+def figures(timing_paths, drc_path, metrics_path, layout_drc_path, layout_path, magic_drc_path):
     timings = [read_timing(path) for path in timing_paths]
     corners = sorted(timing["corner"] for timing in timings)
     if corners != sorted(CORNER_FLAVOURS):
@@ -155,15 +165,17 @@ def figures(timing_paths, drc_path, metrics_path, layout_drc_path, layout_path):
     drc_metric = read_route_metrics(metrics_path)
     layout_drc = count_layout_drc(layout_drc_path)
     layout = read_layout(layout_path)
+    magic_drc = read_magic_drc(magic_drc_path)
     print(f"flow_report: routing DRC {drc_listed} listed, {drc_metric} in the router's metrics; "
-          f"KLayout DRC {layout_drc}; {layout['antenna_nets']} antenna nets, "
+          f"KLayout DRC {layout_drc}; Magic DRC {magic_drc}; {layout['antenna_nets']} antenna nets, "
           f"{layout['unrouted_nets']} unrouted nets", file=sys.stderr)
 
     # Recovery counts with setup and removal with hold, as in OpenSTA's worst slack
     return {
         "setup_slack_ns": min(timing["worst"]["max"] for timing in timings),
         "hold_slack_ns": min(timing["worst"]["min"] for timing in timings),
-        "violations": max(drc_listed, drc_metric) + layout_drc + layout["antenna_nets"] + layout["unrouted_nets"],
+        "violations": (max(drc_listed, drc_metric) + layout_drc + magic_drc
+                       + layout["antenna_nets"] + layout["unrouted_nets"]),
     }
 
 
@@ -174,10 +186,11 @@ def main():
     parser.add_argument("--route-metrics", required=True, help="the routing stage's metrics JSON")
     parser.add_argument("--layout-drc", required=True, help="KLayout's DRC report database of the final GDS")
     parser.add_argument("--layout", required=True, help="antenna and unrouted net counts")
+    parser.add_argument("--magic-drc", required=True, help="Magic's DRC count of the final GDS")
     arguments = parser.parse_args()
     try:
         result = figures(arguments.timing, arguments.drc, arguments.route_metrics, arguments.layout_drc,
-                         arguments.layout)
+                         arguments.layout, arguments.magic_drc)
     except ReportError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1

@@ -90,7 +90,21 @@ if ! CHECK_ODB=$odb CHECK_REPORT=$sta/route_check.rpt CHECK_ANTENNA_REPORT=$sta/
     fail "the route check failed, see $sta/route_check.log"
 fi
 
+# Check the final GDS with Magic's full deck as well, which holds front-end rules that the
+# platform's KLayout deck leaves off
+say "Magic DRC"
+command -v magic > /dev/null || fail "magic is not installed"
+rm -f "$work/drc/magic_drc.rpt"
+if ! MAGIC_GDS=$results/6_final.gds MAGIC_REPORT=$work/drc/magic_drc.rpt \
+    magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+    "$root/flow/magic_drc.tcl" < /dev/null > "$work/drc/magic.log" 2>&1; then
+    tail -n 20 "$work/drc/magic.log" >&2
+    fail "Magic DRC failed, see $work/drc/magic.log"
+fi
+grep '^magic_drc:' "$work/drc/magic.log" >&2 || true
+
 # Print the figures
 python3 "$root/flow/flow_report.py" --timing "${timing_reports[@]}" \
     --drc "$reports/5_route_drc.rpt" --route-metrics "$logs/5_2_route.json" \
-    --layout-drc "$work/drc/6_drc.lyrdb" --layout "$sta/route_check.rpt"
+    --layout-drc "$work/drc/6_drc.lyrdb" --layout "$sta/route_check.rpt" \
+    --magic-drc "$work/drc/magic_drc.rpt"

@@ -89,31 +89,31 @@ module frontend_model (
         vout = 0.0;
     end
 
+    // Set one parameter by name
+    // An if chain rather than a case on the string, which Icarus cannot run.
     task automatic set_parameter(input string name, input real value);
-        case (name)
-            "re":            re = value;
-            "ce":            ce = value;
-            "cin":           cin = value;
-            "cfb":           cfb = value;
-            "cp":            cp = value;
-            "rp":            rp = value;
-            "rsettle":       rsettle = value;
-            "rpreset":       rpreset = value;
-            "gm1":           gm1 = value;
-            "cm":            cm = value;
-            "a0":            a0 = value;
-            "f2":            f2 = value;
-            "vos_pair":      vos_pair = value;
-            "vos_res":       vos_res = value;
-            "noise_density": noise_density = value;
-            "noise_corner":  noise_corner = value;
-            "swing":         swing = value;
-            "noise_seed":    noise_seed = longint'(value);
-            default: begin
-                $display("frontend_model: error: unknown parameter %s", name);
-                $fatal(1);
-            end
-        endcase
+        if (name == "re") re = value;
+        else if (name == "ce") ce = value;
+        else if (name == "cin") cin = value;
+        else if (name == "cfb") cfb = value;
+        else if (name == "cp") cp = value;
+        else if (name == "rp") rp = value;
+        else if (name == "rsettle") rsettle = value;
+        else if (name == "rpreset") rpreset = value;
+        else if (name == "gm1") gm1 = value;
+        else if (name == "cm") cm = value;
+        else if (name == "a0") a0 = value;
+        else if (name == "f2") f2 = value;
+        else if (name == "vos_pair") vos_pair = value;
+        else if (name == "vos_res") vos_res = value;
+        else if (name == "noise_density") noise_density = value;
+        else if (name == "noise_corner") noise_corner = value;
+        else if (name == "swing") swing = value;
+        else if (name == "noise_seed") noise_seed = longint'(value);
+        else begin
+            $display("frontend_model: error: unknown parameter %s", name);
+            $fatal(1);
+        end
     endtask
 
     // Draw a unit normal deviate (xorshift64*, then Box-Muller)

@@ -39,11 +39,13 @@ module model_tb;
     );
 
     // Chop with the phase generator, or hold phase 1 with SETTLE and PRESET off
-    assign m_p1n     = (mode == "held") ? 1'b0 : p1n;
-    assign m_p2      = (mode == "held") ? 1'b0 : p2;
-    assign m_po1n    = (mode == "held") ? 1'b0 : po1n;
-    assign m_settlen = (mode == "held") ? 1'b1 : settlen;
-    assign m_presetn = (mode == "held") ? 1'b1 : presetn;
+    logic held = 1'b0;
+    logic quiet = 1'b0;
+    assign m_p1n     = held ? 1'b0 : p1n;
+    assign m_p2      = held ? 1'b0 : p2;
+    assign m_po1n    = held ? 1'b0 : po1n;
+    assign m_settlen = held ? 1'b1 : settlen;
+    assign m_presetn = held ? 1'b1 : presetn;
 
     always #(HALF_PERIOD_NS) clk = ~clk;
 
@@ -51,7 +53,7 @@ module model_tb;
     always @(posedge clk or negedge clk) begin
         real seconds;
         seconds = $realtime * 1e-9;
-        vin = (mode == "noise") ? 0.0 : offset + amplitude * $sin(2.0 * PI * frequency * seconds);
+        vin = quiet ? 0.0 : offset + amplitude * $sin(2.0 * PI * frequency * seconds);
     end
 
     // Record the output, averaged over each group of steps
@@ -95,6 +97,8 @@ module model_tb;
             $display("model_tb: error: unknown mode %s", mode);
             $fatal(1);
         end
+        held = (mode == "held");
+        quiet = (mode == "noise");
         fd = $fopen(out_path, "w");
         if (fd == 0) begin
             $display("model_tb: error: cannot write %s", out_path);

@@ -55,7 +55,7 @@ def timing_text(corner, worst_max, worst_min, flavour=None, warnings=()):
 
 
 def reports(folder, slow=(7.9717, 0.2514), fast=(9.1865, 0.1023), drc="", metric=0,
-            klayout=(), antennas=0, unrouted=0, **changes):
+            klayout=(), antennas=0, unrouted=0, magic=0, **changes):
     files = {
         "slow.rpt": timing_text("slow", *slow),
         "fast.rpt": timing_text("fast", *fast),
@@ -63,6 +63,7 @@ def reports(folder, slow=(7.9717, 0.2514), fast=(9.1865, 0.1023), drc="", metric
         "route.json": json.dumps({"detailedroute__route__drc_errors": metric}),
         "layout.lyrdb": layout_drc(*klayout),
         "layout.rpt": f"antenna_nets {antennas}\nunrouted_nets {unrouted}\n",
+        "magic.rpt": f"magic_drc_errors {magic}\n",
     }
     files.update(changes)
     for name, text in files.items():
@@ -75,7 +76,7 @@ def run(folder, timing=("slow.rpt", "fast.rpt")):
     arguments = ["--timing", *[str(folder / name) for name in timing],
                  "--drc", str(folder / "drc.rpt"), "--route-metrics", str(folder / "route.json"),
                  "--layout-drc", str(folder / "layout.lyrdb"),
-                 "--layout", str(folder / "layout.rpt")]
+                 "--layout", str(folder / "layout.rpt"), "--magic-drc", str(folder / "magic.rpt")]
     return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True)
 
 
@@ -100,9 +101,10 @@ def test_negative_slack_keeps_its_sign(tmp_path):
 
 
 def test_violations_add_up(tmp_path):
-    print("checking that routing DRC, KLayout DRC, antenna and unrouted counts add up")
-    measured = figures(run(reports(tmp_path, drc=DRC_THREE, metric=3, klayout=(1, 4), antennas=2, unrouted=1)))
-    assert measured["violations"] == 11
+    print("checking that routing DRC, KLayout DRC, Magic DRC, antenna and unrouted counts add up")
+    measured = figures(run(reports(tmp_path, drc=DRC_THREE, metric=3, klayout=(1, 4), antennas=2, unrouted=1,
+                                   magic=19)))
+    assert measured["violations"] == 30
 
 
 def test_router_count_backs_an_empty_report(tmp_path):
@@ -111,7 +113,8 @@ def test_router_count_backs_an_empty_report(tmp_path):
     assert measured["violations"] == 4
 
 
-@pytest.mark.parametrize("name", ["slow.rpt", "fast.rpt", "drc.rpt", "route.json", "layout.lyrdb", "layout.rpt"])
+@pytest.mark.parametrize("name", ["slow.rpt", "fast.rpt", "drc.rpt", "route.json", "layout.lyrdb", "layout.rpt",
+                                  "magic.rpt"])
 def test_missing_report_fails(tmp_path, name):
     print(f"checking that a missing {name} fails")
     result = run(reports(tmp_path, **{name: None}))
@@ -138,6 +141,10 @@ def test_missing_report_fails(tmp_path, name):
     ("layout.lyrdb", layout_drc("many"), "not a count"),
     ("layout.rpt", "antenna_nets 0\n", "no unrouted_nets"),
     ("layout.rpt", "antenna_nets -1\nunrouted_nets 0\n", "not a count"),
+    ("magic.rpt", "", "not one"),
+    ("magic.rpt", "magic_drc_errors 0\nmagic_drc_errors 0\n", "not one"),
+    ("magic.rpt", "drc_errors 3\n", "unread line"),
+    ("magic.rpt", "magic_drc_errors few\n", "not a count"),
 ])
 def test_garbled_report_fails(tmp_path, name, text, message):
     print(f"checking that a garbled {name} fails with '{message}'")

@@ -30,9 +30,14 @@ module phase_gen_reset_tb;
     logic [1:0] dt [CASES];
     logic [4:0] outputs [CASES];
 
-    string names [CASES] = '{"EN high from time zero, READY rising",
-                             "EN low with READY high",
-                             "EN and READY low"};
+    // Name each case, without an array literal that Icarus 12 cannot elaborate
+    function automatic string case_name(int index);
+        case (index)
+            RAMP:       return "EN high from time zero, READY rising";
+            ENABLE_LOW: return "EN low with READY high";
+            default:    return "EN and READY low";
+        endcase
+    endfunction
 
     bit checking [CASES];
     bit running [CASES];
@@ -162,7 +167,7 @@ module phase_gen_reset_tb;
         dt[BOTH_LOW] = 2'd1;
 
         for (int index = 0; index < CASES; index++)
-            $display("reset_tb: case %0d, %s, DT %0d", index, names[index], dt[index]);
+            $display("reset_tb: case %0d, %s, DT %0d", index, case_name(index), dt[index]);
 
         fork
             run_case(RAMP, 1'b1, 1'b0);
