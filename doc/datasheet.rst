@@ -211,7 +211,8 @@ Start-up
 The start-up bench ramps VDD with EN high from time zero, and in a second case raises EN with the
 summing nodes and outputs forced to VDD. The figure is the time until the output common mode and the
 chopping-period average of the differential output stay within 10 mV of their final values:
-0.30 ms at tt and fast_hot and 0.35 ms at slow_cold (limit 5 ms).
+0.30 ms at tt and fast_hot and 0.35 ms at slow_cold (limit 5 ms, the sign-off run above, extracted
+core).
 
 .. image:: img/startup.png
 
@@ -268,7 +269,8 @@ edge of PH1 and PH2: the output and load choppers make before they break (2.6 to
 and the feedback chopper breaks before it makes (about 2 ns), so the loop stays closed through the
 input chopper's gap. After reset, PRESET ties the summing nodes to VCM_REF for four chopping periods,
 and SETTLE holds them near VCM_REF through about 20 MOhm until the middle of the 33rd period's phase 1
-(about 1.61 ms).
+(about 1.61 ms). The figures below are those of the phases bench in the sign-off run above
+(extracted core, clock buffers with estimated wire loads).
 
 .. list-table::
    :header-rows: 1
@@ -310,13 +312,13 @@ Phase generator
   that the model's output is the input times 100 (39.5 to 40.5 dB) once settled. 0 failures.
 * ``reset``: an Icarus testbench (``rtl/tb/phase_gen_reset_tb.sv``) that starts every register
   unknown and runs EN high through a READY rise, EN low and both low. 0 unknown outputs.
-* ``flow``: ``flow/run.sh`` (``make flow``) takes the logic through the stock OpenROAD flow on sky130_fd_sc_hd,
-  routed, and times it with the routed parasitics at both supply ends with a 5% derate. The kit's
-  Liberty stops at 1.60 V (ss_100C_1v60) and 1.95 V (ff_n40C_1v95), so these stand for the slow end
-  (1.62 V) and the fast end (1.98 V); no library covers 1.98 V. The flow's routing DRC, the platform's
-  KLayout deck, Magic's full deck, the antenna check and the unrouted-net count all give 0. The
-  cells clkdlybuf4s15 and a2111oi_0 are kept out, because the platform's GDS of them fails licon.8a
-  in Magic.
+* ``flow``: ``flow/run.sh`` (``make flow``) takes the logic through the stock OpenROAD flow on
+  sky130_fd_sc_hd, routed, and times it with the routed parasitics at both supply ends with a 5%
+  derate. The kit's Liberty stops at 1.60 V (ss_100C_1v60) and 1.95 V (ff_n40C_1v95), so these stand
+  for the slow end (1.62 V) and the fast end (1.98 V). No library covers 1.98 V. The flow's routing
+  DRC, the platform's KLayout deck, Magic's full deck, the antenna check and the unrouted-net count
+  all give 0. The cells clkdlybuf4s15 and a2111oi_0 are kept out, because the platform's GDS of them
+  fails licon.8a in Magic.
 
 The figures below come from ``make flow`` of 2026-12-24 (``build/flow``), after the cells were kept
 out:
@@ -448,7 +450,6 @@ The bench then runs the model with the chop bench's stimulus (500 Hz, 1 mVpp thr
 model, DT = 3, noise off) and runs the transistors' chop deck in the same command, and prints the
 magnitude of the difference of the two 500 Hz gains. The model's bandwidth comes from a sine sweep
 with the choppers held in phase 1, and its noise from 2 s of its output with no input.
-
 
 Model and transistors side by side, from the ``model`` bench of the sign-off run above (the
 transistor gain is the chop deck run inside the same command; the held bandwidth and noise of the
