@@ -82,9 +82,9 @@ within plus or minus 4 mV.
 Characteristics
 ---------------
 
-Run: ``signoff run signoff/frontend.toml`` of 2026-12-24 (SIGNOFF PASS), extracted core, all three
-corners (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, 0 C, resistors and capacitors high; fast_hot: ff,
-1.98 V, 70 C, resistors and capacitors low). Mismatch rows use 10 fixed-seed samples a corner.
+Run: ``signoff run signoff/frontend.toml`` in the clean-clone CI run of 2026-12-24 (SIGNOFF PASS),
+extracted core, all three corners (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, 0 C, resistors and
+capacitors high; fast_hot: ff, 1.98 V, 70 C, resistors and capacitors low). Mismatch rows use 10 fixed-seed samples a corner.
 Records made outside CI name their make target and record file.
 
 .. list-table::
@@ -320,8 +320,7 @@ Phase generator
   all give 0. The cells clkdlybuf4s15 and a2111oi_0 are kept out, because the platform's GDS of them
   fails licon.8a in Magic.
 
-The figures below come from ``make flow`` of 2026-12-24 (``build/flow``), after the cells were kept
-out:
+The figures below come from the ``flow`` bench of the same sign-off run:
 
 .. list-table::
    :header-rows: 1

@@ -49,8 +49,8 @@ The datasheet is `doc/datasheet.rst`. The design review of the plan, with the ch
 
 ## Results
 
-The front end's figures come from `signoff run signoff/frontend.toml` of 2026-12-24 (verdict SIGNOFF
-PASS, 37 minutes on a machine shared with other runs), with the five drawn blocks simulated from
+The front end's figures come from `signoff run signoff/frontend.toml` in the clean-clone CI run of
+2026-12-24 (verdict SIGNOFF PASS, 22 minutes), with the five drawn blocks simulated from
 their extracted layout and the rest from the schematic, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
 0 C) and fast_hot (ff, 1.98 V, 70 C). Mismatch rows use 10 fixed-seed samples a corner at DT = 3. The
 phase generator's own rows are judged once. Open items of the project are on `signoff/pending`.
@@ -75,7 +75,7 @@ phase generator's own rows are judged once. Open items of the project are on `si
 | real-number model against transistors, 500 Hz gain | at most 0.2 dB | 0.070 | 0.097 | 0.082 | met |
 | phase generator bench around the model, failures | 0 | 0 | | | met |
 | unknown outputs after reset in Icarus | 0 | 0 | | | met |
-| routed phase generator, setup / hold slack at 1.60 V and 1.95 V Liberty, 5% derate | at least 0 ns | FLOW_SETUP / FLOW_HOLD | | | met |
+| routed phase generator, setup / hold slack at 1.60 V and 1.95 V Liberty, 5% derate | at least 0 ns | 7.81 / 0.103 | | | met |
 | routed phase generator, routing, KLayout, Magic, antenna and unrouted violations | 0 | 0 | | | met |
 
 Each drawn block meets its own row at every corner on its extracted layout, with zero DRC errors in
@@ -148,4 +148,6 @@ GNU make, a C++ compiler and Python 3 with NumPy and pytest (the layout pictures
 Python module, and the datasheet plots matplotlib). `.ci/run` installs the Debian packages it uses,
 builds the phase generator from source, runs `make test`, draws the core and then runs `signoff run`
 whole on every configuration in `signoff/`.
-On an 8-core machine the whole of `.ci/run` on a clean clone with an empty HOME took CI_TIME.
+On an 8-core machine the whole of `.ci/run` on a clean clone with an empty HOME took 24 minutes (run
+of 2026-12-24), of which the front end's `signoff run` took 22 and the five drawn blocks under a
+minute together.
