@@ -9,9 +9,9 @@ RECORD_JOBS ?= 3
 RECORD_RUNS = $(PYTHON) scripts/record_runs.py --config $(RECORD_CONFIG) --corners $(CORNERS) --jobs $(RECORD_JOBS) \
     $(if $(SCHEMATIC),--schematic)
 
-.PHONY: records input_range held_offset offset_dt0
+.PHONY: records input_range held_offset offset_dt0 psrr standby
 
-records: input_range held_offset offset_dt0 cmrr
+records: input_range held_offset offset_dt0 cmrr psrr standby
 
 # Sweep a DC electrode offset through the chop bench
 input_range: cosim layout
@@ -37,3 +37,16 @@ offset_dt0: cosim layout
 	    --figures offset_uv out_dc_mv gain_db ripple_mvpp \
 	    --worst offset_uv \
 	    --out $(RECORD_OUT)/offset_dt0 --record $(RECORDS)/offset_dt0.csv
+
+# Supply rejection at 50 Hz, which comes from mismatch
+psrr: cosim layout
+	$(RECORD_RUNS) --bench psrr --samples 3 \
+	    --figures psrr_db gain_db supply_gain_db out_cm_supply_gain_db cpu_s \
+	    --out $(RECORD_OUT)/psrr --record $(RECORDS)/psrr.csv
+
+# Supply current with EN low
+standby: cosim layout
+	$(RECORD_RUNS) --bench standby --samples 0 \
+	    --figures standby_na standby_drift_na ibias_na cpu_s \
+	    --worst standby_na \
+	    --out $(RECORD_OUT)/standby --record $(RECORDS)/standby.csv

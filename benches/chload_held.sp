@@ -63,6 +63,8 @@ let vsup = v(vdd)
 let vs_diff = v(xdut.sp) - v(xdut.sn)
 let vs_cm = (v(xdut.sp) + v(xdut.sn)) / 2
 let vcm_ref = v(xdut.vcm_ref)
+* Write 16 digits, because steps of a few ps late in a run round to repeated times at the default
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata chload.dat vin vout vout_cm ivdd vsup vs_diff vs_cm vcm_ref

@@ -38,6 +38,8 @@ tran 400n 21.8m
 let vin = v(src_p) - v(src_n)
 let vin_cm = v(cm)
 let vout = v(out_p) - v(out_n)
+* Write 16 digits, because steps of a few ps late in a run round to repeated times at the default
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata cmrr.dat vin vin_cm vout

@@ -46,6 +46,8 @@ cpin2 ph2_pin 0 2p
 
 .control
 set num_threads=1
+* Write 16 digits, because steps of a few ps late in a run round to repeated times at the default
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(xdut.sp) v(xdut.sn) v(xdut.vcm_ref) v(xdut.presetb) v(xdut.settleb)

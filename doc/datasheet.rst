@@ -182,8 +182,8 @@ Records made outside CI name their make target and record file.
      - above 90 dB
    * - PSRR at 50 Hz
      - 3 samples a corner, ``make psrr`` (``doc/records/psrr.csv``)
-     - PSRR_MIN
-     - PSRR_MAX
+     - 100.8 dB
+     - 134.8 dB
      -
 
 The CMRR row is recorded outside CI, on the extracted core, and read back by the sign-off.
@@ -240,7 +240,9 @@ last 100 us (``doc/records/standby.csv``, extracted core):
      - 714 nA
      - 5.06 uA
 
-The fast_hot figure is leakage at 70 C. The IBIAS pin still sinks the bench current, because its
+The fast_hot figure is leakage at 70 C. A one-off operating point with a supply for each block,
+which is not kept as a record, put 719 of its 721 nA in the clock buffers. The phase generator's own leakage is not included,
+because it is simulated as logic with no supply pin. The IBIAS pin still sinks the bench current, because its
 diode-connected input device is not switched, so the chip's bias generator must be turned off with
 EN to save those 5 uA.
 
@@ -391,7 +393,30 @@ differential tone, and refers the differential output at 50 Hz to the input thro
 (``doc/records/psrr.csv``, 3 mismatch samples a corner, extracted core). ``make cmrr`` does the same
 with 100 mVpp of 50 Hz common mode on both electrodes (``doc/records/cmrr.csv``).
 
-PSRR_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PSRR, samples 1 / 2 / 3
+     - Differential output over the supply's 50 Hz
+     - Output common mode over the supply's 50 Hz
+   * - tt
+     - 108.6 / 106.5 / 102.1 dB
+     - -68.7 / -66.6 / -62.2 dB
+     - -6.1 dB
+   * - slow_cold
+     - 102.4 / 106.0 / 106.0 dB
+     - -62.6 / -66.1 / -66.2 dB
+     - -6.2 dB
+   * - fast_hot
+     - 134.8 / 103.3 / 100.8 dB
+     - -94.9 / -63.4 / -60.9 dB
+     - -6.1 dB
+
+A one-off run at tt without mismatch, not kept as a record, gave 107.2 dB, inside the spread of the samples, so the differential
+leak does not come from mismatch alone. The output common mode follows VDD/2 by design, since VCM_REF
+is half the supply. In this bench the phase generator's outputs stay at the corner's fixed supply
+while the clock buffers see the 50 Hz.
 
 Real-number model
 -----------------

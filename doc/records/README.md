@@ -14,6 +14,8 @@ so you can open its deck, log and waveforms under `build/records/`.
 | `chload_held.csv` | `make held_offset` | `chload_held`, chopping with PHO1B and PHO2B of the first stage held in phase 1 | 10 samples a corner |
 | `offset_dt0.csv` | `make offset_dt0` | `chop` at DT = 0 | 10 samples a corner |
 | `cmrr.csv` | `make cmrr` | `cmrr_sim` of `signoff/frontend.toml` | 3 samples a corner |
+| `psrr.csv` | `make psrr` | `psrr`, 100 mVpp of 50 Hz on VDD while chopping at DT = 3 | 3 samples a corner |
+| `standby.csv` | `make standby` | `standby`, EN low with the clock running | 1 a corner, no mismatch |
 
 `make records` makes all of them. The benches of `benches/records.toml` use the extracted netlists
 of the five drawn blocks, as the front end's sign-off does, and sample N has seed N, so a sample of a
@@ -25,16 +27,19 @@ Run the whole set once the circuit is frozen, from the project's root:
 
     make records
 
-It takes about 3.6 CPU hours, or about 80 minutes on the 3 cores that it uses at a time (`RECORD_JOBS`).
-The times below come from runs of the extracted core at tt, where a chop run takes 100 to 110 CPU
-seconds and a cmrr run about 490. The other corners can be slower.
+It takes about 6 CPU hours, or about 2 hours on the 3 cores that it uses at a time (`RECORD_JOBS`).
+The times below come from runs of the extracted core. A chop run takes 100 to 110 CPU seconds at tt,
+and the other corners can be slower. A cmrr or psrr run takes 560 to 790 CPU seconds, depending on the
+corner and on the load of the machine (the same psrr run at tt took 764 and 636 seconds).
 
 | target | runs | CPU time |
 |---|---|---|
 | `input_range` | 18 chop runs | about 32 minutes |
 | `held_offset` | 30 operating points and 30 chop-length runs | about 56 minutes |
 | `offset_dt0` | 30 chop runs | about 55 minutes |
-| `cmrr` | 9 runs of 21.8 ms | about 75 minutes |
+| `cmrr` | 9 runs of 21.8 ms | about 115 minutes |
+| `psrr` | 9 runs of 21.8 ms | about 100 minutes |
+| `standby` | 3 runs of 200 us | about 15 seconds |
 
 The targets take these variables:
 
@@ -53,6 +58,8 @@ To try a target without touching the records, send its output to a scratch folde
     make input_range CORNERS=tt OFFSETS=0,5m,10m RECORDS=build/records/shakedown RECORD_OUT=build/records/shakedown
 
 `make cmrr CORNERS="slow_cold fast_hot"` runs only those corners and keeps the rows of the others.
+The other targets rewrite their whole record. `cmrr` and `psrr` always take 3 samples a corner, and
+`standby` runs without mismatch, whatever `SAMPLES` says.
 
 ## Columns
 
@@ -63,6 +70,13 @@ To try a target without touching the records, send its output to a scratch folde
 | `gain_db`, `ripple_mvpp`, `offset_uv` | as printed by `scripts/chop_measure.py` for the chop bench |
 | `out_offset_a_mv`, `out_offset_b_mv` | differential output at the operating point, choppers held in phase A or B |
 | `s_offset_a_mv`, `s_offset_b_mv` | differential voltage of the summing nodes in the same operating points |
+| `supply_gain_db` | differential output at 50 Hz over the 50 Hz amplitude on VDD |
+| `psrr_db` | supply rejection referred to the input, `gain_db` minus `supply_gain_db` |
+| `out_cm_supply_gain_db` | output common mode at 50 Hz over the 50 Hz amplitude on VDD |
+| `standby_na` | average current from VDD into the IP from 100 to 200 us with EN low |
+| `standby_drift_na` | standby current over 150 to 200 us minus that over 100 to 150 us, zero once settled |
+| `ibias_na` | current that the IBIAS pin sinks from the bench source with EN low |
+| `cpu_s` | CPU seconds of the ngspice run |
 
 With the choppers held, the DC loop closes through the pseudo-resistors, which carry only
 femtoamperes, so the summing nodes settle where the first stage is balanced but the outputs can sit
@@ -70,3 +84,23 @@ some way from them. The summing-node columns give the input-referred offset of e
 are the better figure for a datasheet. At slow_cold an operating point can need ngspice's transient
 fallback, which stops short of DC. Such a run is recorded with the status `doubtful` and is left out
 of the worst values that the target prints.
+
+## Supply rejection and standby current
+
+The `psrr` bench is the `cmrr_sim` bench with the disturbance moved from the electrodes to the supply.
+The electrodes sit at a steady 0.9 V with the 500 Hz tone on top, and VDD carries 100 mVpp of 50 Hz
+around the corner's supply. The bench current keeps its own fixed supply, so only the VDD pin is
+disturbed. The phase generator's bridge outputs also stay at the corner's supply. The measurement
+(`scripts/psrr_measure.py`) reads the last whole 50 Hz period, from 1.8 ms. A run of the bench at tt
+without mismatch already gives a supply gain of -67.4 dB, inside the spread of the samples, so the
+differential figure is not set by mismatch alone. No sign-off row reads it. The output common mode
+follows VCM_REF, which is VDD/2, so `out_cm_supply_gain_db` is close to -6 dB.
+
+The `standby` bench holds EN low while the 2.56 MHz clock runs into the phase generator, which stays
+in reset. The current is averaged over a 200 us transient rather than read from an operating point,
+because a failed operating point turns into a transient one without notice. Two currents are not in
+`standby_na`. The IBIAS pin still sinks the bench current (about 5.05 uA at every corner), because
+the input diode stays on so that the pin keeps a level, and that current comes from the bench source.
+The phase generator runs in d_cosim without a supply pin, so its leakage is missing too. An operating
+point of the fast_hot deck with a separate supply for each block put 719 of its 721 nA in the clock
+buffers.
