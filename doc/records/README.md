@@ -17,6 +17,10 @@ so you can open its deck, log and waveforms under `build/records/`.
 | `psrr.csv` | `make psrr` | `psrr`, 100 mVpp of 50 Hz on VDD while chopping at DT = 3 | 3 samples a corner |
 | `standby.csv` | `make standby` | `standby`, EN low with the clock running | 1 a corner, no mismatch |
 
+`make records` makes all of them. The benches of `benches/records.toml` use the extracted netlists
+of the five drawn blocks, as the front end's sign-off does, and sample N has seed N, so a sample of a
+record is the same draw as that sample of the sign-off's offset row.
+
 ## Model records
 
 `make model_records` makes four more records on the real-number model (`model/frontend_model.sv`).
@@ -29,10 +33,6 @@ takes 3 to 5 minutes, and then runs the model, which takes seconds.
 | `model_spectrum.csv` | `make model_spectrum` | 4 s at tt with the chop stimulus and noise; gain, THD, SNR, input noise and the 20 kHz tone |
 | `model_linearity.csv` | `make model_linearity` | gain and THD at tt for 1 to 35 mVpp, noiseless, from 10 to 14 ms |
 | `model_fault.csv` | `make model_fault` | the `model` and `ac` benches at tt on a copy with `tests/faults/miller_cap_double.patch`, beside the product's |
-
-`make records` makes all of the records above the model's. The benches of `benches/records.toml` use the extracted netlists
-of the five drawn blocks, as the front end's sign-off does, and sample N has seed N, so a sample of a
-record is the same draw as that sample of the sign-off's offset row.
 
 ## Running
 
