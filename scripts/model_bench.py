@@ -75,8 +75,8 @@ def write_deck(source, folder, header, netlist, extra_files=None):
 
 def start_ngspice(deck):
     log(f"ngspice {deck}")
-    handle = open(deck.parent / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+    with open(deck.parent / "run.log", "w") as handle:
+        return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
 
 
 def finish_ngspice(process, deck):
@@ -197,14 +197,20 @@ def run_model(binary, params, out, **arguments):
     return read_table(out, ("time", "vin", "vout"))
 
 
+def chopped_figures(table, start):
+    """Gain, signed input-referred offset and ripple over one 500 Hz period from start."""
+    grid, wave = resample(table, start, start + 1 / SIGNAL_HZ, 20e-9)
+    gain = abs(phasor(grid, wave["vout"], SIGNAL_HZ)) / abs(phasor(grid, wave["vin"], SIGNAL_HZ))
+    residual = wave["vout"] - baseband_fit(grid, wave["vout"])
+    return {"gain_db": 20 * math.log10(gain), "offset_uv": float(np.mean(wave["vout"])) / gain * 1e6,
+            "ripple_mvpp": chop_ripple(grid, residual, 20e-9) * 1e3}
+
+
 def model_chop(binary, params, folder):
     table = run_model(binary, params, folder / "model_chop.txt", mode="chop", stop_ms=4.05, record_from_ms=1.99)
-    grid, wave = resample(table, 2.0e-3, 4.0e-3, 20e-9)
-    gain = abs(phasor(grid, wave["vout"], SIGNAL_HZ)) / abs(phasor(grid, wave["vin"], SIGNAL_HZ))
-    out_dc = float(np.mean(wave["vout"]))
-    residual = wave["vout"] - baseband_fit(grid, wave["vout"])
-    return {"gain_db": 20 * math.log10(gain), "offset_uv": abs(out_dc) / gain * 1e6,
-            "ripple_mvpp": chop_ripple(grid, residual, 20e-9) * 1e3}
+    figures = chopped_figures(table, 2.0e-3)
+    figures["offset_uv"] = abs(figures["offset_uv"])
+    return figures
 
 
 def held_gain(binary, params, folder, frequency):

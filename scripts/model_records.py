@@ -12,12 +12,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from chop_measure import MeasureError, baseband_fit, chop_ripple, phasor, read_table, resample  # noqa: E402
-from model_bench import BenchError, build_model, run_model  # noqa: E402
+from chop_measure import MeasureError, phasor, resample  # noqa: E402
+from model_bench import NOISE_BAND_HZ, SIGNAL_HZ, BenchError, build_model, chopped_figures, run_model  # noqa: E402
 
-SIGNAL_HZ = 500.0
 CHOP_HZ = 20000.0
-BAND_HZ = (0.5, 1000.0)
 
 
 def log(message):
@@ -71,12 +69,9 @@ def ripple_record(binary, params, folder, seconds, every_ms):
     starts = 2.0e-3 + every_ms * 1e-3 * np.arange(int((seconds * 1e3 - 2.0) // every_ms))
     for start in starts:
         inside = (table["time"] >= start - 1e-5) & (table["time"] <= start + 2.02e-3)
-        window = {name: values[inside] for name, values in table.items()}
-        grid, wave = resample(window, start, start + 2e-3, 20e-9)
-        gain = abs(phasor(grid, wave["vout"], SIGNAL_HZ)) / abs(phasor(grid, wave["vin"], SIGNAL_HZ))
-        residual = wave["vout"] - baseband_fit(grid, wave["vout"])
-        rows.append([f"{start:.4f}", f"{chop_ripple(grid, residual, 20e-9) * 1e3:.4g}",
-                     f"{20 * math.log10(gain):.4f}", f"{float(np.mean(wave['vout'])) / gain * 1e6:.4g}"])
+        figures = chopped_figures({name: values[inside] for name, values in table.items()}, start)
+        rows.append([f"{start:.4f}", f"{figures['ripple_mvpp']:.4g}", f"{figures['gain_db']:.4f}",
+                     f"{figures['offset_uv']:.4g}"])
     return rows
 
 
@@ -99,7 +94,7 @@ def spectrum_record(binary, params, folder, seconds):
 
     signal = tone_power(SIGNAL_HZ)
     harmonics = sum(tone_power(k * SIGNAL_HZ) for k in range(2, 6))
-    band = (frequency >= BAND_HZ[0]) & (frequency <= BAND_HZ[1])
+    band = (frequency >= NOISE_BAND_HZ[0]) & (frequency <= NOISE_BAND_HZ[1])
     tones = np.zeros_like(frequency, dtype=bool)
     for k in range(1, 3):
         tones |= np.abs(frequency - k * SIGNAL_HZ) <= 3 * resolution
