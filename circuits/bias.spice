@@ -1,6 +1,6 @@
 * Bias, common-mode reference and ready
 
-.subckt bias IBIAS EN VCM_REF READY NB BP BPC BNC ENABLE DISABLE VDD VSS
+.subckt bias IBIAS EN VCM_REF READY NB NS BP BPC BNC ENABLE DISABLE VDD VSS
 
 * enable buffers, L 0.5 for low leakage at fast_hot
 xbiasi1p DISABLE EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -8,12 +8,17 @@ xbiasi1n DISABLE EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 
 xbiasi2p ENABLE DISABLE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbiasi2n ENABLE DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* input diode, five 1 uA units, left on the pin so that the pin keeps a level when disabled
-xbiasin1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbiasin2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbiasin3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbiasin4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbiasin5 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input diode, five 1 uA units, gate on the pin and drain through the enable switch
+xbiasin1 DIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasin2 DIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasin3 DIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasin4 DIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasin5 DIN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Disabled, the switch opens the diode and the pin is pulled to VDD, where a bench source from the
+* supply carries no current. The mirrors take their gate from the pin, ahead of the switch's drop.
+xbiasis IBIAS ENABLE DIN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiasiu IBIAS ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate line switch and clamp, LVT so the gate level passes at slow_cold
 xbiasnp NB ENABLE IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,9 +34,16 @@ xbiasqm BPC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 p
 xbiasqd BPC BPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbiasqu BPC ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* NMOS cascode gate, 1 uA into a narrow long diode for about 0.3 V across the sinks
+* sink gate line, one BP unit into a diode of the sinks' stacked unit
+* The sinks run at a larger overdrive than the NB units, which would push the CMFB tails on NB into triode.
+xbiassm NS BP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbiassda NS NS NSM VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiassdb NSM NS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbiassc NS DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* NMOS cascode gate, 1 uA into a narrow long diode for about 0.4 V across the sinks
 xbiascm BNC BP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbiascd BNC BNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbiascd BNC BNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbiascu BNC DISABLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * common-mode reference, two equal poly strings of about 450 kOhm
@@ -119,6 +131,7 @@ xbiasc4 READY VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * wire load estimate
 cwnb NB VSS 20f
+cwns NS VSS 20f
 cwbp BP VSS 20f
 cwbpc BPC VSS 10f
 cwbnc BNC VSS 10f

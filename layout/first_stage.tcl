@@ -7,7 +7,7 @@ set pair_nf 2
 set tail_w 4
 set tail_l 1
 set sink_w 2
-set sink_l 8
+set sink_l 12
 set ncas_w 16
 set ncas_l 8
 set pcas_w 8
@@ -259,45 +259,68 @@ foreach x [list -$vdd_x $vdd_x] {
     ring_tie $ring_y [expr {$x > 0 ? $tail_edge : -$tail_edge}] $x
 }
 
-# place the sinks as a checkerboard
+# Place the sinks as a checkerboard of stacks. Each unit is two rows of one column, the lower
+# device on VSS and the upper one on F, joined on metal3 at the outer contact column.
 set sink_hx [half_x $sink_l 1]
 set sink_hy [half_y n $sink_w]
 set sink_edge [expr {2 * $sink_hx - 0.16}]
 set sink_base [expr {$tail_y + $tail_hy + 0.265 + 1.0 + $sink_hy}]
-for {set k 0} {$k < 5} {incr k} {
-    set y [expr {$sink_base + 2 * $k * $sink_hy}]
-    set nb_y [band_y n $sink_w $y top]
+for {set row 0} {$row < 10} {incr row} {
+    set y [expr {$sink_base + 2 * $row * $sink_hy}]
+    set upper [expr {$row % 2}]
+    set ns_y [band_y n $sink_w $y top]
     set fp_y [expr {$y + 0.3 * $sink_w}]
     set fn_y [expr {$y - 0.3 * $sink_w}]
-    foreach strap_y [list $nb_y $fp_y $fn_y] {
-        strap $strap_y -$sink_edge $sink_edge
+    set middle_y [expr {$upper ? $y : $y + 0.3 * $sink_w}]
+    strap $ns_y -$sink_edge $sink_edge
+    if {$upper} {
+        strap $fp_y -$sink_edge $sink_edge
+        strap $fn_y -$sink_edge $sink_edge
+    } else {
+        strap $y -$vss_x $vss_x
     }
-    strap $y -$vss_x $vss_x
-    set sides [expr {$k % 2 == 0 ? {P N} : {N P}}]
+    set sides [expr {($row / 2) % 2 == 0 ? {P N} : {N P}}]
     foreach x [list -$sink_hx $sink_hx] side $sides {
         place $sink_cell $x $y
         set inner [column $x $sink_l 1 [expr {$x < 0 ? 1 : 0}]]
         set outer [column $x $sink_l 1 [expr {$x < 0 ? 0 : 1}]]
-        via via1 $inner [expr {$side eq "P" ? $fp_y : $fn_y}]
-        via via1 $outer $y
+        if {$upper} {
+            via via1 $inner [expr {$side eq "P" ? $fp_y : $fn_y}]
+        } else {
+            via via1 $inner $y
+        }
+
+        # join the stack's middle node
+        set jumper_x [expr {$outer + ($x < 0 ? 0.55 : -0.55)}]
+        via via1 $outer $middle_y
+        strap $middle_y $outer $jumper_x
+        via via2 $jumper_x $middle_y
+        if {$upper} {
+            bus $jumper_x [expr {$middle_y - 2 * $sink_hy + 0.3 * $sink_w - 0.2}] [expr {$middle_y + 0.2}]
+        }
         gate n $sink_w $sink_l 1 $x $y top
     }
-    via via2 $fp_x $fp_y
-    via via2 [expr {-$fp_x}] $fn_y
-    via via2 0 $nb_y
+    if {$upper} {
+        via via2 $fp_x $fp_y
+        via via2 [expr {-$fp_x}] $fn_y
+    } else {
+        foreach x [list -$vss_x $vss_x] {
+            via via2 $x $y
+        }
+    }
+    via via2 0 $ns_y
     set ring_y [expr {$y - $sink_hy}]
     ring_line $ring_y -$sink_edge $sink_edge
     foreach x [list -$vss_x $vss_x] {
-        via via2 $x $y
         ring_tie $ring_y [expr {$x > 0 ? $sink_edge : -$sink_edge}] $x
     }
-    if {$k == 0} {
-        set nb_first $nb_y
+    if {$row == 0} {
+        set ns_first $ns_y
         set vss_bottom $ring_y
     }
 }
 set sink_fp_top $fp_y
-set nb_last $nb_y
+set ns_last $ns_y
 
 # place the NMOS cascodes, A B B A
 set ncas_hx [half_x $ncas_l 1]
@@ -416,6 +439,15 @@ foreach strap_y [list $pho1b_y $pho2b_y] {
     strap $strap_y -$clock_edge $clock_edge
 }
 rectangle nwell [expr {-4 * $chop_hx - 0.265}] [expr {$load_y + $load_hy}] [expr {4 * $chop_hx + 0.265}] [expr {$chop_y - $chop_hy}]
+
+# Shield CMC from the chopper's lower clock band. Without the VDD strap, the CMC band of the load row
+# faced only PHO2B and took 0.12 fF more of it than of PHO1B, a step on CMC that follows the phase.
+set clock_shield_y [expr {$load_y + $load_hy + $well_gap / 2.0}]
+rectangle metal2 -$vdd_x [expr {$clock_shield_y - 0.2}] $vdd_x [expr {$clock_shield_y + 0.2}]
+foreach x [list -$vdd_x $vdd_x] {
+    via via2 $x $clock_shield_y
+}
+
 set i 0
 foreach {left right clock} {KP LA top KP LB bottom LA KN bottom LB KN top} {
     set x [expr {(2 * $i - 3) * $chop_hx}]
@@ -457,7 +489,7 @@ foreach side {-1 1} {
     bus [expr {$side * $vss_x}] [expr {$vss_bottom - $overhang}] [expr {$vss_top + $overhang}]
 }
 bus 0 $pair_ts_y [expr {$tail_ts_y + $overhang}]
-bus 0 [expr {$nb_first - $overhang}] [expr {$nb_last + $overhang}]
+bus 0 [expr {$ns_first - $overhang}] [expr {$ns_last + $overhang}]
 
 # label the ports
 set label_y [expr {$pair_top + 0.265 + $well_gap / 2.0}]
@@ -472,14 +504,14 @@ pin OP metal3 [expr {-$out_x - 0.2}] [expr {$out_label_y - 0.2}] [expr {-$out_x 
 pin ON metal3 [expr {$out_x - 0.2}] [expr {$out_label_y - 0.2}] [expr {$out_x + 0.2}] [expr {$out_label_y + 0.2}]
 pin PHO1B metal2 -$clock_edge [expr {$pho1b_y - 0.13}] [expr {-$clock_edge + 0.4}] [expr {$pho1b_y + 0.13}]
 pin PHO2B metal2 -$clock_edge [expr {$pho2b_y - 0.13}] [expr {-$clock_edge + 0.4}] [expr {$pho2b_y + 0.13}]
-set nb_label_y [expr {($nb_first + $nb_last) / 2.0}]
-pin NB metal3 -0.2 [expr {$nb_label_y - 0.2}] 0.2 [expr {$nb_label_y + 0.2}]
+set ns_label_y [expr {($ns_first + $ns_last) / 2.0}]
+pin NS metal3 -0.2 [expr {$ns_label_y - 0.2}] 0.2 [expr {$ns_label_y + 0.2}]
 pin BP metal2 -$tail_edge [expr {$bp_y - 0.13}] [expr {-$tail_edge + 0.4}] [expr {$bp_y + 0.13}]
 pin BPC metal2 -$pcas_edge [expr {$bpc_y - 0.13}] [expr {-$pcas_edge + 0.4}] [expr {$bpc_y + 0.13}]
 pin BNC metal2 -$ncas_edge [expr {$bnc_y - 0.13}] [expr {-$ncas_edge + 0.4}] [expr {$bnc_y + 0.13}]
 pin CMC metal2 -$load_edge [expr {$cmc_y - 0.13}] [expr {-$load_edge + 0.4}] [expr {$cmc_y + 0.13}]
 pin VDD metal3 [expr {-$vdd_x - 0.2}] [expr {$label_y - 0.2}] [expr {-$vdd_x + 0.2}] [expr {$label_y + 0.2}]
-pin VSS metal3 [expr {-$vss_x - 0.2}] [expr {$nb_label_y - 0.2}] [expr {-$vss_x + 0.2}] [expr {$nb_label_y + 0.2}]
+pin VSS metal3 [expr {-$vss_x - 0.2}] [expr {$ns_label_y - 0.2}] [expr {-$vss_x + 0.2}] [expr {$ns_label_y + 0.2}]
 
 # label inner nets for probing
 tag TS metal3 -0.2 [expr {$label_y - 0.2}] 0.2 [expr {$label_y + 0.2}]

@@ -22,7 +22,8 @@ PELGROM_V_UM = {
 # subcircuit, instance, threshold shift in mV, like devices in the block with the same role
 DEVICES = [
     ("first_stage", "xpairp1", 1, 8),
-    ("first_stage", "xsinkp1", 1, 10),
+    ("first_stage", "xsinkp1a", 1, 10),
+    ("first_stage", "xsinkp1b", 1, 10),
     ("first_stage", "xncasp", 1, 2),
     ("first_stage", "xpcasp", 1, 2),
     ("first_stage", "xloada1", 1, 4),

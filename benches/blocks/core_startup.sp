@@ -25,8 +25,8 @@ rpin ibs ibias 1k
 cpin ibias 0 2p
 
 * core
-xbias ibias en vcm_ref ready nb bp bpc bnc enable disable vdd 0 bias
-xfirst sp sn fp fn cp cn op on pho1b pho2b nb bp bpc bnc cmc vdd 0 first_stage
+xbias ibias en vcm_ref ready nb ns bp bpc bnc enable disable vdd 0 bias
+xfirst sp sn fp fn cp cn op on pho1b pho2b ns bp bpc bnc cmc vdd 0 first_stage
 xchop fp fn cp cn pho1 pho2 0 chopper_out
 xsecond op on out_p out_n vcm_ref nb bp cmc enable disable vdd 0 second_stage
 
