@@ -179,7 +179,9 @@ for {set column 1} {$column < $columns - 1} {incr column} {
     }
     lappend lines $x
 }
-set line_west [expr {[lindex $lines 0] - $s_line / 2}]
+
+# Start both buses over the west ring column, where the level above takes S down over the dummies
+set line_west [expr {$top_x - $s_line / 2}]
 set line_east [expr {[lindex $lines end] + $s_line / 2}]
 
 puts "cap_array: labelling ports"

@@ -40,6 +40,14 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
+# Bring a jumper out on metal3 between the tracks, from its centre x to end_x, so that the level
+# above can reach it. The stub is 0.33 um wide to enclose the via by 0.065 um on every side.
+proc jumper_access {x y end_x} {
+    via via2 $x $y
+    set start [expr {$end_x < $x ? $x + 0.165 : $x - 0.165}]
+    rectangle metal3 $start [expr {$y - 0.165}] $end_x [expr {$y + 0.165}]
+}
+
 # The offsets below were read off the generator's single-finger cells: an L 0.15 NMOS with its gate
 # contact at the bottom, and an L 0.35 PMOS with its gate contact at the top. Recheck them if L changes.
 
@@ -113,8 +121,8 @@ proc gate_chopper {cell track_p track_n jumper_p jumper_n inner_phase nmos_w nmo
     set pmos_outer [list [expr {$pmos_y + $pmos_ring + 0.8}] [expr {$pmos_y + $pmos_ring + 1.1}]]
     set strap_top [expr {$pmos_y - $pmos_w / 2.0 - 0.18 + 0.32}]
     set track_a [expr {$nmos_ring + 0.2}]
-    set track_b [expr {$nmos_ring + 1.0}]
-    set jumper [expr {$nmos_ring + 0.6}]
+    set track_b [expr {$nmos_ring + 1.55}]
+    set jumper [expr {$nmos_ring + 0.875}]
 
     puts "$cell: wiring gates"
 
@@ -149,6 +157,8 @@ proc gate_chopper {cell track_p track_n jumper_p jumper_n inner_phase nmos_w nmo
     pin $track_n metal3 [expr {$x2 + 0.1}] [expr {$track_b - 0.2}] [expr {$x4 + 0.465}] [expr {$track_b + 0.2}]
     pin $jumper_p metal2 [expr {$x1 + 0.1}] [expr {$jumper - 0.15}] [expr {$x2 - 0.1}] [expr {$jumper + 0.15}]
     pin $jumper_n metal2 [expr {$x3 + 0.1}] [expr {$jumper - 0.15}] [expr {$x4 - 0.1}] [expr {$jumper + 0.15}]
+    jumper_access [expr {($x1 + $x2) / 2.0}] $jumper [expr {$x1 - 1.6}]
+    jumper_access [expr {($x3 + $x4) / 2.0}] $jumper [expr {$x4 + 1.6}]
     foreach phase {PH1 PH2} {
         if {$phase eq $inner_phase} {
             pin $phase metal2 [expr {$x2 - 0.6}] [lindex $nmos_inner 0] [expr {$x3 + 0.6}] [lindex $nmos_inner 1]
@@ -158,6 +168,8 @@ proc gate_chopper {cell track_p track_n jumper_p jumper_n inner_phase nmos_w nmo
             pin ${phase}B metal2 [expr {$x1 - 0.6}] [lindex $pmos_outer 0] [expr {$x4 + 0.6}] [lindex $pmos_outer 1]
         }
     }
-    pin VDD metal1 [expr {$x1 - 0.865}] [expr {$pmos_y - $pmos_ring - 0.03}] [expr {$x4 + 0.865}] [expr {$pmos_y - $pmos_ring + 0.2}]
-    pin VSS metal1 [expr {$x1 - 0.765}] [expr {$nmos_ring - 0.2}] [expr {$x4 + 0.765}] [expr {$nmos_ring + 0.03}]
+
+    # Run the rails 2.2 um past the rings, where the level above lands its supply vias
+    pin VDD metal1 [expr {$x1 - 3.065}] [expr {$pmos_y - $pmos_ring - 0.03}] [expr {$x4 + 3.065}] [expr {$pmos_y - $pmos_ring + 0.2}]
+    pin VSS metal1 [expr {$x1 - 2.965}] [expr {$nmos_ring - 0.2}] [expr {$x4 + 2.965}] [expr {$nmos_ring + 0.03}]
 }

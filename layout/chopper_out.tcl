@@ -26,10 +26,10 @@ foreach x $columns {
 set nmos_ring [nmos_ring $nmos_w]
 set inner [list [expr {-$nmos_ring - 0.5}] [expr {-$nmos_ring - 0.2}]]
 set outer [list [expr {-$nmos_ring - 1.1}] [expr {-$nmos_ring - 0.8}]]
-set strap_top [expr {$nmos_ring + 1.4}]
+set strap_top [expr {$nmos_ring + 1.9}]
 set track_a [expr {$nmos_ring + 0.2}]
-set track_b [expr {$nmos_ring + 1.0}]
-set jumper [expr {$nmos_ring + 0.6}]
+set track_b [expr {$nmos_ring + 1.55}]
+set jumper [expr {$nmos_ring + 0.875}]
 
 puts "chopper_out: wiring switches"
 
@@ -57,9 +57,11 @@ pin FP metal3 [expr {$x1 - 0.465}] [expr {$track_a - 0.2}] [expr {$x3 - 0.1}] [e
 pin FN metal3 [expr {$x2 + 0.1}] [expr {$track_b - 0.2}] [expr {$x4 + 0.465}] [expr {$track_b + 0.2}]
 pin CP metal2 [expr {$x1 + 0.1}] [expr {$jumper - 0.15}] [expr {$x2 - 0.1}] [expr {$jumper + 0.15}]
 pin CN metal2 [expr {$x3 + 0.1}] [expr {$jumper - 0.15}] [expr {$x4 - 0.1}] [expr {$jumper + 0.15}]
+jumper_access [expr {($x1 + $x2) / 2.0}] $jumper [expr {$x1 - 1.6}]
+jumper_access [expr {($x3 + $x4) / 2.0}] $jumper [expr {$x4 + 1.6}]
 pin PHO1 metal2 [expr {$x2 - 0.6}] [lindex $inner 0] [expr {$x3 + 0.6}] [lindex $inner 1]
 pin PHO2 metal2 [expr {$x1 - 0.6}] [lindex $outer 0] [expr {$x4 + 0.6}] [lindex $outer 1]
-pin VSS metal1 [expr {$x1 - 0.765}] [expr {$nmos_ring - 0.2}] [expr {$x4 + 0.765}] [expr {$nmos_ring + 0.03}]
+pin VSS metal1 [expr {$x1 - 2.965}] [expr {$nmos_ring - 0.2}] [expr {$x4 + 2.965}] [expr {$nmos_ring + 0.03}]
 
 select top cell
 lassign [box values] left bottom right top

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-BLOCKS = ("chopper_in", "chopper_fb", "chopper_out", "cap_array", "first_stage")
+BLOCKS = ("chopper_in", "chopper_fb", "chopper_out", "cap_array", "first_stage", "core")
 
 
 def render(gds, layer_properties, output, width):
@@ -32,6 +32,7 @@ def main():
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
     parser.add_argument("--out", type=Path, default=Path("doc/img"))
     parser.add_argument("--width", type=int, default=360)
+    parser.add_argument("--block", action="append", choices=BLOCKS, help="draw only this block (repeatable)")
     arguments = parser.parse_args()
 
     layer_properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
@@ -39,7 +40,7 @@ def main():
         print(f"plot_layout: error: no layer properties at {layer_properties}", file=sys.stderr)
         return 1
     arguments.out.mkdir(parents=True, exist_ok=True)
-    for block in BLOCKS:
+    for block in arguments.block or BLOCKS:
         gds = arguments.gds / f"{block}.gds"
         if not gds.is_file():
             print(f"plot_layout: error: no {gds}; run make layout first", file=sys.stderr)
