@@ -12,6 +12,7 @@ import numpy as np
 SIGNAL_HZ = 500.0
 CHOP_HZ = 20000.0
 SIGNAL_HARMONICS = 9
+DRIFT_ORDER = 1
 COLUMNS = ("time", "vin", "vout", "vout_cm", "ivdd", "vsup", "vs_diff", "vs_cm", "vcm_ref")
 
 
@@ -62,23 +63,44 @@ def phasor(grid, values, frequency):
     return 2.0 * np.mean(values * np.exp(-2j * math.pi * frequency * grid))
 
 
-def baseband_fit(grid, values):
-    fit = np.full_like(values, np.mean(values))
+def drift_fit(grid, values, drift_order):
+    """Least-squares fit of a polynomial drift and the 500 Hz harmonics.
+
+    Returns the polynomial coefficients (time centred, in s), the fundamental's phasor and the
+    fitted waveform."""
+    centred = grid - np.mean(grid)
+    columns = [centred**order for order in range(drift_order + 1)]
     for harmonic in range(1, SIGNAL_HARMONICS + 1):
-        frequency = harmonic * SIGNAL_HZ
-        fit += np.real(phasor(grid, values, frequency) * np.exp(2j * math.pi * frequency * grid))
-    return fit
+        angle = 2 * math.pi * harmonic * SIGNAL_HZ * grid
+        columns += [np.cos(angle), np.sin(angle)]
+    matrix = np.column_stack(columns)
+    scale = np.max(np.abs(matrix), axis=0)
+    coefficients, *_ = np.linalg.lstsq(matrix / scale, values, rcond=None)
+    coefficients = coefficients / scale
+    fundamental = complex(coefficients[drift_order + 1], -coefficients[drift_order + 2])
+    return coefficients[: drift_order + 1], fundamental, matrix @ coefficients
+
+
+def chop_average(table, start, stop, step):
+    """Mean over one chopping period that starts at each time point from start to stop.
+
+    The box has zeros at 20 kHz and every harmonic of it, so the ripple leaves no trace, and every
+    baseband component is weighted alike on each column, so their ratios keep. The returned times
+    are the boxes' centres. A fit with a drift term needs this, because the ripple is not orthogonal
+    to a ramp and would otherwise leak into the fitted 500 Hz phasor."""
+    window = int(round(1.0 / CHOP_HZ / step))
+    count = int(round((stop - start) / step))
+    grid, wave = resample(table, start, start + (count + window) * step, step)
+    averaged = {}
+    for name, values in wave.items():
+        running = np.concatenate(([0.0], np.cumsum(values)))
+        averaged[name] = (running[window:window + count] - running[:count]) / window
+    return grid[:count] + (window - 1) * step / 2.0, averaged
 
 
 def ramp_fit(grid, values):
     """Slope of a least-squares fit of constant, ramp and the 500 Hz harmonics."""
-    centred = grid - np.mean(grid)
-    columns = [np.ones_like(grid), centred]
-    for harmonic in range(1, SIGNAL_HARMONICS + 1):
-        angle = 2 * math.pi * harmonic * SIGNAL_HZ * grid
-        columns += [np.cos(angle), np.sin(angle)]
-    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
-    return float(coefficients[1])
+    return float(drift_fit(grid, values, 1)[0][1])
 
 
 def chop_ripple(grid, residual, step):
@@ -94,21 +116,28 @@ def measure(table, start, periods, step):
     stop = start + periods / SIGNAL_HZ
     grid, wave = resample(table, start, stop, step)
 
-    # gain against the source behind the electrodes
-    vin = abs(phasor(grid, wave["vin"], SIGNAL_HZ))
-    vout = abs(phasor(grid, wave["vout"], SIGNAL_HZ))
+    # Gain against the source behind the electrodes. With an electrode offset the output DC still
+    # settles in the window (the electrodes' 47 nF through the chopped input's load, 2.3 ms), and a
+    # plain 500 Hz phasor of one period would read that ramp as signal, so the drift is fitted out,
+    # after each chopping period's mean has taken out the ripple.
+    centres, averaged = chop_average(table, start, stop, step)
+    _, vin_phasor, _ = drift_fit(centres, averaged["vin"], DRIFT_ORDER)
+    drift, vout_phasor, _ = drift_fit(centres, averaged["vout"], DRIFT_ORDER)
+    vin = abs(vin_phasor)
+    vout = abs(vout_phasor)
     if vin <= 0:
         raise MeasureError("the input has no 500 Hz component")
     gain = vout / vin
     if gain <= 0:
         raise MeasureError("the output has no 500 Hz component")
 
-    # offset and ripple
+    # Offset and ripple. Folding the residual by chopping period cancels every 500 Hz harmonic over
+    # the window, so only the drift is taken off.
     out_dc = float(np.mean(wave["vout"]))
-    residual = wave["vout"] - baseband_fit(grid, wave["vout"])
+    residual = wave["vout"] - np.polyval(drift[::-1], grid - np.mean(centres))
 
     # drift of the summing nodes from a fit of constant, ramp and signal harmonics
-    drift = ramp_fit(grid, wave["vs_diff"])
+    s_drift = ramp_fit(centres, averaged["vs_diff"])
 
     return {
         "gain_db": 20 * math.log10(gain),
@@ -119,7 +148,7 @@ def measure(table, start, periods, step):
         "out_cm_mv": float(np.mean(wave["vout_cm"])) * 1e3,
         "s_cm_mv": float(np.mean(wave["vs_cm"])) * 1e3,
         "s_cm_minus_vcm_ref_mv": float(np.mean(wave["vs_cm"] - wave["vcm_ref"])) * 1e3,
-        "s_drift_uv_per_ms": float(drift) * 1e3,
+        "s_drift_uv_per_ms": s_drift * 1e3,
     }
 
 

@@ -64,11 +64,11 @@ def write_record(path, command, comments, header, rows):
 def ripple_record(binary, params, folder, seconds, every_ms):
     """Ripple and output offset in a 2 ms window every every_ms, from a zero start."""
     table = run_model(binary, params, folder / "ripple.txt", mode="chop", stop_ms=seconds * 1e3 + 0.1,
-                      record_from_ms=1.99, window_ms=2.05, window_every_ms=every_ms)
+                      record_from_ms=1.99, window_ms=2.08, window_every_ms=every_ms)
     rows = []
     starts = 2.0e-3 + every_ms * 1e-3 * np.arange(int((seconds * 1e3 - 2.0) // every_ms))
     for start in starts:
-        inside = (table["time"] >= start - 1e-5) & (table["time"] <= start + 2.02e-3)
+        inside = (table["time"] >= start - 1e-5) & (table["time"] <= start + 2.07e-3)
         figures = chopped_figures({name: values[inside] for name, values in table.items()}, start)
         rows.append([f"{start:.4f}", f"{figures['ripple_mvpp']:.4g}", f"{figures['gain_db']:.4f}",
                      f"{figures['offset_uv']:.4g}"])

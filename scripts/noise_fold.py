@@ -2,9 +2,9 @@
 # Chopped noise estimate from held-phase .noise
 
 import argparse
-import fnmatch
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -30,7 +30,7 @@ class FoldError(Exception):
 
 
 def read_domain_map(path):
-    """Return [(pattern, domain)] in file order."""
+    """Return [Rule] in file order."""
     if not os.path.isfile(path):
         raise FoldError(f"domain map {path} does not exist")
     rules = []
@@ -39,15 +39,170 @@ def read_domain_map(path):
             text = line.split("#", 1)[0].strip()
             if not text:
                 continue
-            fields = text.split()
-            if len(fields) != 2 or fields[1] not in DOMAINS:
-                raise FoldError(
-                    f"{path}:{number}: expected 'PATTERN baseband|modulated', got {line.strip()!r}"
-                )
-            rules.append((fields[0].lower(), fields[1]))
+            rules.append(Rule.parse(text, f"{path}:{number}"))
     if not rules:
         raise FoldError(f"domain map {path} has no rules")
     return rules
+
+
+class Rule:
+    """A domain for the devices of some cells, optionally only those whose gate is on some nets."""
+
+    KEYS = ("cell", "gate")
+
+    def __init__(self, domain, conditions, text, where):
+        self.domain = domain
+        self.conditions = conditions
+        self.text = text
+        self.where = where
+        self.matched = []
+
+    @classmethod
+    def parse(cls, text, where):
+        fields = text.split()
+        usage = f"{where}: expected 'baseband|modulated cell=CELL[,CELL...] [gate=NET[,NET...]]', got {text!r}"
+        if len(fields) < 2 or fields[0] not in DOMAINS:
+            raise FoldError(usage)
+        conditions = {}
+        for field in fields[1:]:
+            key, _, values = field.partition("=")
+            names = [name for name in values.lower().split(",") if name]
+            if key not in cls.KEYS or not names or key in conditions:
+                raise FoldError(usage)
+            conditions[key] = set(names)
+        if "cell" not in conditions:
+            raise FoldError(usage)
+        return cls(fields[0], conditions, " ".join(fields), where)
+
+    def holds(self, place):
+        if place.cell not in self.conditions["cell"]:
+            return False
+        if "gate" in self.conditions:
+            return place.gate is not None and place.gate in self.conditions["gate"]
+        return True
+
+
+class Place:
+    """Where a noise source sits: its innermost cell of the netlist and, for a MOS, its gate net there."""
+
+    def __init__(self, cell, gate):
+        self.cell = cell
+        self.gate = gate
+
+
+class Netlist:
+    """Subcircuits and top-level elements of a deck, with the project's own includes."""
+
+    def __init__(self, path):
+        self.top = {}
+        self.cells = {}
+        self.path = path
+        self.read(path, [], title=True)
+
+    @staticmethod
+    def kit_file(path):
+        """Model files of the PDK, whose subcircuits stay leaf devices."""
+        root = os.environ.get("PDK_ROOT")
+        real = os.path.realpath(path)
+        if root and os.path.commonpath([real, os.path.realpath(root)]) == os.path.realpath(root):
+            return True
+        return "libs.tech" in real.split(os.sep)
+
+    @staticmethod
+    def logical_lines(path, title):
+        with open(path, errors="replace") as handle:
+            raw = handle.read().splitlines()
+        if title:
+            raw = raw[1:]
+        lines = []
+        for line in raw:
+            line = re.split(r"\s[$;](?=\s|$)", line, maxsplit=1)[0].rstrip()
+            stripped = line.strip()
+            if not stripped or stripped.startswith("*"):
+                continue
+            if stripped.startswith("+") and lines:
+                lines[-1] += " " + stripped[1:]
+            else:
+                lines.append(stripped)
+        return lines
+
+    def read(self, path, stack, title=False):
+        if not os.path.isfile(path):
+            raise FoldError(f"netlist {path} does not exist")
+        if path in stack:
+            raise FoldError(f"netlist {path} includes itself")
+        scope = self.top
+        name = None
+        control = False
+        for line in self.logical_lines(path, title):
+            word = line.split()[0].lower()
+            if control:
+                control = word != ".endc"
+                continue
+            if word == ".control":
+                control = True
+            elif word in (".include", ".inc"):
+                target = line.split(None, 1)[1].strip().strip("'\"")
+                if not os.path.isabs(target):
+                    target = os.path.join(os.path.dirname(path), target)
+                if not self.kit_file(target):
+                    self.read(target, stack + [path])
+            elif word == ".subckt":
+                fields = line.lower().split()
+                if len(fields) < 2 or name is not None:
+                    raise FoldError(f"{path}: unreadable or nested .subckt line {line!r}")
+                name = fields[1]
+                scope = self.cells.setdefault(name, {})
+            elif word == ".ends":
+                scope = self.top
+                name = None
+            elif word == ".end":
+                break
+            elif not word.startswith("."):
+                # braces and spaced equals would split into stray tokens
+                text = re.sub(r"\{[^{}]*\}", "{}", line.lower())
+                text = re.sub(r"\s*=\s*", "=", text)
+                fields = text.split()
+                scope[fields[0]] = fields
+        if name is not None:
+            raise FoldError(f"{path}: .subckt {name} has no .ends")
+
+    @staticmethod
+    def instance(fields):
+        """Nodes and subcircuit name of an X line."""
+        words = []
+        for field in fields[1:]:
+            if field == "params:":
+                break
+            if "=" not in field:
+                words.append(field)
+        if not words:
+            raise FoldError(f"instance {fields[0]} names no subcircuit")
+        return words[:-1], words[-1]
+
+    def place(self, device):
+        """Cell and gate net of a noise source named as ngspice names it (m.xdut.xfirst.x4.mname)."""
+        kind, *path = device.split(".")
+        if not kind or not path:
+            raise FoldError(f"{device}: not a device path")
+        scope, cell = self.top, "top"
+        for depth, part in enumerate(path):
+            fields = scope.get(part)
+            if fields is None:
+                raise FoldError(f"{device}: no element {part} in {cell}")
+            if part.startswith("x"):
+                nodes, subcircuit = self.instance(fields)
+                if subcircuit in self.cells:
+                    scope, cell = self.cells[subcircuit], subcircuit
+                    continue
+                # a kit subcircuit is the device itself
+                gate = nodes[1] if kind == "m" and len(nodes) >= 4 else None
+                return Place(cell, gate)
+            if depth != len(path) - 1:
+                raise FoldError(f"{device}: {part} in {cell} is not a subcircuit")
+            gate = fields[2] if kind == "m" and part.startswith("m") and len(fields) >= 5 else None
+            return Place(cell, gate)
+        raise FoldError(f"{device}: names the cell {cell}, not a device")
 
 
 def read_table(path):
@@ -163,18 +318,29 @@ class Phase:
         return np.exp(np.interp(np.log(frequency), self.log_frequency, self.log_density[device]))
 
 
-def classify(devices, rules):
+def classify(devices, rules, netlist):
+    """Return {device: domain}, the first rule that holds for each; every device and rule must be used."""
     domains = {}
-    unmatched = []
+    problems = []
     for device in sorted(devices):
-        for pattern, domain in rules:
-            if fnmatch.fnmatchcase(device, pattern):
-                domains[device] = domain
+        try:
+            place = netlist.place(device)
+        except FoldError as error:
+            problems.append(f"cannot place {error}")
+            continue
+        for rule in rules:
+            if rule.holds(place):
+                domains[device] = rule.domain
+                rule.matched.append(device)
                 break
         else:
-            unmatched.append(device)
-    if unmatched:
-        raise FoldError("no domain for: " + ", ".join(unmatched))
+            gate = f", gate {place.gate}" if place.gate else ""
+            problems.append(f"no domain for {device} (cell {place.cell}{gate})")
+    for rule in rules:
+        if not rule.matched:
+            problems.append(f"{rule.where}: rule '{rule.text}' matches no device of {netlist.path}")
+    if problems:
+        raise FoldError("; ".join(problems))
     return domains
 
 
@@ -198,7 +364,7 @@ def integrate(band, density):
     return float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(band)))
 
 
-def fold(phases, rules, chop_hz=CHOP_HZ, harmonics=HARMONICS, band_hz=BAND_HZ):
+def fold(phases, rules, netlist, chop_hz=CHOP_HZ, harmonics=HARMONICS, band_hz=BAND_HZ):
     """Return {device: (domain, integrated V^2)} averaged over the phases."""
     if harmonics < 1 or harmonics % 2 == 0:
         raise FoldError("the harmonic count must be odd and positive")
@@ -212,7 +378,7 @@ def fold(phases, rules, chop_hz=CHOP_HZ, harmonics=HARMONICS, band_hz=BAND_HZ):
         if set(phase.devices) != reference:
             missing = sorted(reference.symmetric_difference(phase.devices))
             raise FoldError(f"{phase.path}: device columns differ from {phases[0].path}: {', '.join(missing)}")
-    domains = classify(reference, rules)
+    domains = classify(reference, rules, netlist)
 
     # check the grid reaches every frequency that the folding reads
     for phase in phases:
@@ -256,24 +422,31 @@ def main(argv=None):
     signoff_dir = os.environ.get("SIGNOFF_DIR", ".")
     parser.add_argument("--phase1", default=os.path.join(signoff_dir, "noise_phase1.txt"))
     parser.add_argument("--phase2", default=os.path.join(signoff_dir, "noise_phase2.txt"))
-    parser.add_argument("--domains", required=True, help="domain map: one 'PATTERN baseband|modulated' a line, first match wins")
+    parser.add_argument("--netlist", help="deck that made the tables, with its includes (default: run.sp beside phase 1)")
+    parser.add_argument("--domains", required=True,
+                        help="domain map: one 'baseband|modulated cell=CELL,... [gate=NET,...]' a line, first rule that holds wins")
     parser.add_argument("--chop-hz", type=float, default=CHOP_HZ)
     parser.add_argument("--harmonics", type=int, default=HARMONICS)
     parser.add_argument("--band", type=float, nargs=2, default=BAND_HZ, metavar=("LOW_HZ", "HIGH_HZ"))
     parser.add_argument("--top", type=int, default=TOP)
     arguments = parser.parse_args(argv)
+    netlist_path = arguments.netlist or os.path.join(os.path.dirname(arguments.phase1), "run.sp")
 
     try:
         rules = read_domain_map(arguments.domains)
+        print(f"reading the netlist from {netlist_path}")
+        netlist = Netlist(netlist_path)
         phases = []
         for label, path in (("phase 1", arguments.phase1), ("phase 2", arguments.phase2)):
             print(f"reading {label} from {path}")
             phases.append(Phase(label, path))
         print(f"folding {len(phases[0].devices)} devices at {arguments.chop_hz:g} Hz")
-        results = fold(phases, rules, arguments.chop_hz, arguments.harmonics, tuple(arguments.band))
+        results = fold(phases, rules, netlist, arguments.chop_hz, arguments.harmonics, tuple(arguments.band))
     except FoldError as error:
         print(f"noise_fold: error: {error}", file=sys.stderr)
         return 1
+    for rule in rules:
+        print(f"  {len(rule.matched):4d} devices by '{rule.text}'")
     report(results, arguments.harmonics, arguments.top)
     return 0
 

@@ -16,12 +16,16 @@ START = 2e-3
 
 
 def synthetic(path, gain=100.0, out_dc=1.5e-3, ripple_pp=30e-3, supply_current=-50e-6, slope=0.0,
-              s_signal=0.0):
+              s_signal=0.0, out_drift=None, ripple_phase=0.0, square=False):
     time = np.linspace(0, 4.2e-3, 42001)
     vin = 0.5e-3 * np.sin(2 * math.pi * 500 * time)
-    phase = (time * 20e3) % 1.0
+    phase = (time * 20e3 + ripple_phase) % 1.0
     triangle = ripple_pp * (np.abs(2 * phase - 1) - 0.5)
+    if square:
+        triangle = ripple_pp * (np.where(phase < 0.5, 0.5, -0.5))
     vout = gain * vin + out_dc + triangle + 2e-3 * np.sin(2 * math.pi * 1500 * time)
+    if out_drift is not None:
+        vout = vout + out_drift(time)
     columns = {
         "time": time,
         "vin": vin,
@@ -92,6 +96,36 @@ def test_drift_ignores_the_signal_on_s(tmp_path):
     assert abs(still) < 0.02
     assert rising == pytest.approx(3.0, rel=0.01)
     assert falling == pytest.approx(-2.0, rel=0.01)
+
+
+def test_gain_ignores_output_ramp(tmp_path):
+    print("checks that a settling output DC of 2 mV/ms, in both signs, does not read as gain")
+    for slope in (2.0, -2.0):
+        measured = figures(synthetic(tmp_path / "chop.dat", out_dc=0.38, out_drift=lambda time: slope * (time - START)))
+        print(f"slope {slope} V/s: gain {measured['gain_db']:.4f} dB")
+        assert measured["gain_db"] == pytest.approx(40.0, abs=0.005)
+        assert measured["ripple_mvpp"] == pytest.approx(30.0, rel=0.02)
+
+
+def test_gain_ignores_exponential_settling(tmp_path):
+    print("checks the gain under an output DC settling with 2.3 ms, as the electrodes' DC load sets it, in both signs")
+    for sign in (1.0, -1.0):
+        drift = lambda time: sign * 8e-3 * np.exp(-time / 2.3e-3)  # noqa: E731
+        measured = figures(synthetic(tmp_path / "chop.dat", out_dc=0.38 * sign, out_drift=drift))
+        print(f"sign {sign}: gain {measured['gain_db']:.4f} dB")
+        assert measured["gain_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_gain_ignores_ripple_of_any_phase(tmp_path):
+    print("checks that a 20 kHz triangle or square of any phase leaves the gain and the drift alone")
+    for square in (False, True):
+        for ripple_phase in (0.1, 0.37, 0.8):
+            measured = figures(synthetic(tmp_path / "chop.dat", ripple_pp=11e-3, ripple_phase=ripple_phase, square=square))
+            print(f"square {square}, phase {ripple_phase}: gain {measured['gain_db']:.4f} dB, "
+                  f"ripple {measured['ripple_mvpp']:.3f} mVpp")
+            assert measured["gain_db"] == pytest.approx(40.0, abs=0.005)
+            assert measured["ripple_mvpp"] == pytest.approx(11.0, rel=0.05)
+            assert abs(measured["s_drift_uv_per_ms"]) < 0.05
 
 
 def test_missing_file_fails(tmp_path):

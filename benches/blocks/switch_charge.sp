@@ -1,6 +1,9 @@
 Chopper switch charge at turn-off
 
-.option gmin=1e-15 reltol=1e-5 vntol=1e-9 abstol=1e-15
+* Tolerances for fC on 1 pF that still give an operating point from DC. With reltol=1e-5 the nA settle
+* bias does not converge at slow_cold, and ngspice's transient operating point leaves S at 42 mV
+* instead of VCM_REF. The charges read the same with reltol=1e-5 where that converges.
+.option gmin=1e-15 reltol=1e-4 vntol=1e-9 abstol=1e-15 itl1=500
 .param edge=1n
 
 * supplies and one phase 1 to gap edge
@@ -49,5 +52,9 @@ let q_in_fc = (van_after - van_before)*1e-12/1e-15
 let q_fb_fc = (vyp_after - vyp_before)*1e-12/1e-15
 let q_settle_fc = (vsp_after - vsp_before)*1e-12/1e-15
 print q_in_fc q_fb_fc q_settle_fc
+
+* S must start where SETTLE holds it, at VCM_REF
+let s_start_error_mv = 1000 * abs(vsp_before - v(vcm)[0])
+print s_start_error_mv
 .endc
 .end

@@ -1,15 +1,21 @@
 Two resistors in series with the input
 
-* electrode resistor at the top level, switch resistor inside a subcircuit
+* electrode resistor ahead of the chopper, switch resistor inside it, silent load after an ideal gain
+.subckt electrode a b
+relectrode a b 51k
+.ends electrode
 .subckt switch a b
 rsw a b 2k
 .ends switch
+.subckt load out
+rload out 0 10k
+.ends load
 vin in 0 dc 0 ac 1
-relectrode in a 51k
+xelectrode in a electrode
 xchop a b switch
 cfilter b 0 1n
 eamp out 0 b 0 100
-rload out 0 10k
+xload out load
 
 .control
 set num_threads=1
