@@ -68,13 +68,18 @@ signoff: cosim layout
 DRAWN := chopper_in chopper_fb chopper_out cap_array first_stage
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/core.gds
 
-build/gds/%.gds: layout/%.tcl $(wildcard layout/*.tcl)
+# The core reads its five blocks' GDS and wires them
+build/gds/core.gds: $(DRAWN:%=build/gds/%.gds)
+
+# Magic goes on after a Tcl error and exits 0, so its log is read for one
+build/gds/%.gds: layout/%.tcl $(filter-out layout/core.tcl,$(wildcard layout/*.tcl))
 	@echo "layout: drawing $*"
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath $<) > $*.log 2>&1 < /dev/null \
 	    || { tail -30 $*.log; exit 1; }
+	! grep -q "^Error" build/gds/$*.log || { tail -30 build/gds/$*.log; echo "layout: $* stopped on an error"; exit 1; }
 	test -s $@ || { tail -30 build/gds/$*.log; echo "layout: $@ was not written"; exit 1; }
 
 # Regenerate the capacitor array netlist
@@ -103,10 +108,10 @@ offset_sensitivity: cosim
 	$(PYTHON) scripts/offset_sensitivity.py build/sensitivity/nominal/spec/chop/tt --out build/sensitivity/runs \
 	    --jobs $(JOBS) | tee build/sensitivity/table.txt
 
-# Report the extracted clock coupling onto the P and N signal nodes of the drawn blocks
+# Record the extracted coupling of every net of the core onto every chopper clock
 coupling: layout
-	for block in $(DRAWN); do $(SIGNOFF) extract signoff/$$block.toml || exit 1; done
-	$(PYTHON) scripts/clock_coupling.py build/extracted | tee doc/records/clock_coupling.txt
+	$(SIGNOFF) extract signoff/core.toml
+	$(PYTHON) scripts/clock_coupling.py build/extracted/core.spice --output doc/records/clock_coupling.txt
 
 clean:
 	rm -rf build

@@ -5,14 +5,11 @@ ac bench: loop gains and bandwidth with the choppers held
 * The wiring repeats frontend.spice, with a series source between each output and CHfb (differential
 * loop) and between the CMFB output and the first-stage loads (common-mode loop).
 .subckt held in_p in_n out_p out_n ibias p1n p2 po1n settlen presetn vdd vss dm=0 cm=0
-xchin in_p in_n ap an ph1 ph1b ph2 ph2b vdd vss chopper_in
-xcaps ap an sp sn yp yn vss cap_array
-xchfb out_pf out_nf yp yn phf1 phf1b phf2 phf2b vdd vss chopper_fb
+xcore in_p in_n sp sn yp yn out_pf out_nf op on ph1 ph1b ph2 ph2b phf1 phf1b phf2 phf2b
++ pho1 pho2 pho1b pho2b ns bp bpc bnc cmcf vdd vss core
 xpres sp sn yp yn settle settleb presetb vcm_ref bp vdd vss pseudo_res
-xfirst sp sn fp fn cp cn op on pho1b pho2b nb bp bpc bnc cmcf vdd vss first_stage
-xchout fp fn cp cn pho1 pho2 vss chopper_out
 xsecond op on out_p out_n vcm_ref nb bp cmc enable disable vdd vss second_stage
-xbias ibias vdd vcm_ref ready nb bp bpc bnc enable disable vdd vss bias
+xbias ibias vdd vcm_ref ready nb ns bp bpc bnc enable disable vdd vss bias
 xclk p1n p2 po1n settlen presetn ph1 ph1b ph2 ph2b pho1 pho1b pho2 pho2b phf1 phf1b phf2 phf2b
 + settle settleb presetb ph1_pin ph2_pin vdd vss clock_buffers
 cpin1 ph1_pin vss 2p
@@ -35,8 +32,10 @@ gdrive_p 0 sp hold_p 0 1m
 gdrive_n 0 sn hold_n 0 1m
 .ends
 
-* Allow more Newton iterations, because the nA settle bias needs more than 100 with SETTLE high
-.option itl1=500
+* Allow more Newton iterations, because the nA settle bias needs more than 100 with SETTLE high,
+* and at slow_cold the held phase with SETTLE low needed more than 500. Without them ngspice falls
+* back to a transient operating point, which leaves VCM_REF hundreds of mV low.
+.option itl1=2000
 
 * Held phase, SETTLE and stimulus of the present run, set by alterparam
 .param phase_b=0 settle=0 dm=0 cm=0 closed=0
@@ -60,7 +59,7 @@ xh in_p in_n out_p out_n ibias p1n p2 po1n settlen presetn vdd 0 held dm={dm} cm
 
 * Settle resistance probe with its own bias, SETTLE high, S driven at VCM_REF
 xprobe_ib probe_ibias bench_current
-xprobe_bias probe_ibias vdd probe_vcm probe_ready probe_nb probe_bp probe_bpc probe_bnc
+xprobe_bias probe_ibias vdd probe_vcm probe_ready probe_nb probe_ns probe_bp probe_bpc probe_bnc
 + probe_enable probe_disable vdd 0 bias
 xprobe_pres probe_sp probe_sn probe_vcm probe_vcm vdd 0 vdd probe_vcm probe_bp vdd 0 pseudo_res
 eprobe_p probe_sp_dc 0 probe_vcm 0 1
@@ -84,6 +83,7 @@ let out_offset = vector(2)
 let bw_hz = vector(2)
 let gain_500 = vector(2)
 let settle_res = 0
+let vcm_ref_error = vector(10)
 let run = 0
 
 while run < 10
@@ -101,11 +101,14 @@ while run < 10
   reset
   echo "ac: run $&run, phase $&phase_now, settle $&settle_now, kind $&kind_now"
 
-  * Record the operating point of the closed-loop runs
+  * Record VCM_REF of the loop and of the probe against VDD/2 at every operating point
   op
+  let half_vdd = v(vdd) / 2
+  let const.vcm_ref_error[run] = 1000 * max(abs(v(xh.vcm_ref) - half_vdd), abs(v(probe_vcm) - half_vdd))
   if kind_now = 2
     let index = run - 8
-    let const.tail_vsd[index] = 1000 * (v(vdd) - v(xh.xfirst.ts))
+    * The tail is read by its name in the extracted core, so this bench needs the drawn core
+    let const.tail_vsd[index] = 1000 * (v(vdd) - v(xh.xcore.xfirst_ts))
     let const.s_offset[index] = 1000 * ((v(xh.sp) + v(xh.sn)) / 2 - v(xh.vcm_ref))
     let const.out_offset[index] = 1000 * ((v(out_p) + v(out_n)) / 2 - v(xh.vcm_ref))
   end
@@ -201,6 +204,11 @@ end
 let out_cm_minus_vcm_ref_mv = out_offset[0]
 print tail_vsd_a_mv tail_vsd_b_mv tail_vsd_mv
 print s_cm_minus_vcm_ref_a_mv s_cm_minus_vcm_ref_b_mv s_cm_minus_vcm_ref_mv out_cm_minus_vcm_ref_mv
+
+* VCM_REF against VDD/2, worst operating point. S follows VCM_REF through the hold, so only this
+* shows a VCM_REF left low by a transient operating point.
+let vcm_ref_error_mv = vecmax(vcm_ref_error)
+print vcm_ref_error_mv
 
 * Closed-loop bandwidth, worse held phase
 let bw_khz = min(bw_hz[0], bw_hz[1]) / 1000

@@ -40,6 +40,10 @@ ghold_n hold_n 0 hold_n 0 1
 gdrive_p 0 xdut.sp hold_p 0 1m
 gdrive_n 0 xdut.sn hold_n 0 1m
 
+* Allow more Newton iterations for the nA bias currents, as the ac bench does, so that ngspice does
+* not fall back to a transient operating point
+.option itl1=2000
+
 .control
 set num_threads=1
 option numdgt=7
@@ -49,10 +53,12 @@ set wr_vecnames
 * Operating point in phase 1
 echo "noise: operating point in phase 1"
 op
-let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xfirst.ts))
+* The tail is read by its name in the extracted core, so this bench needs the drawn core
+let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xcore.xfirst_ts))
 let s_cm_minus_vcm_ref_mv = 1000 * ((v(xdut.sp) + v(xdut.sn)) / 2 - v(xdut.vcm_ref))
 let out_cm_minus_vcm_ref_mv = 1000 * ((v(out_p) + v(out_n)) / 2 - v(xdut.vcm_ref))
-print tail_vsd_mv s_cm_minus_vcm_ref_mv out_cm_minus_vcm_ref_mv
+let vcm_ref_error_a_mv = 1000 * abs(v(xdut.vcm_ref) - v(vdd) / 2)
+print tail_vsd_mv s_cm_minus_vcm_ref_mv out_cm_minus_vcm_ref_mv vcm_ref_error_a_mv
 
 * Phase 1
 echo "noise: phase 1"
@@ -61,10 +67,21 @@ setplot noise1
 let gain = onoise_spectrum / inoise_spectrum
 wrdata noise_phase1.txt all
 
-* Phase 2
-echo "noise: phase 2"
+* Operating point in phase 2
+echo "noise: operating point in phase 2"
 alterparam phase_two=1
 reset
+op
+let vcm_ref_error_b_mv = 1000 * abs(v(xdut.vcm_ref) - v(vdd) / 2)
+print vcm_ref_error_b_mv
+
+* VCM_REF against VDD/2, worse phase. S follows VCM_REF through the hold, so only this shows a
+* VCM_REF left low by a transient operating point.
+let vcm_ref_error_mv = max(op1.vcm_ref_error_a_mv, vcm_ref_error_b_mv)
+print vcm_ref_error_mv
+
+* Phase 2
+echo "noise: phase 2"
 noise v(out_p,out_n) vdiff dec 20 0.1 1meg 1
 setplot noise3
 let gain = onoise_spectrum / inoise_spectrum

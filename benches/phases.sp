@@ -24,23 +24,21 @@ rdt1 dt_source DT1 1k
 rdt0 dt_source DT0 1k
 
 .include $ROOT/benches/phase_gen.inc
+.include $ROOT/benches/electrodes.inc
 
 xclk P1N P2 PO1N SETTLEN PRESETN PH1 PH1B PH2 PH2B PHO1 PHO1B PHO2 PHO2B PHF1 PHF1B PHF2 PHF2B
 + SETTLE SETTLEB PRESETB PH1_PIN PH2_PIN
 + VDD VSS clock_buffers
 
-* Switch loads
+* Core as the switch load, signals at mid-supply and the first stage biased
+* OP, ON and CMC are held, because the second stage that would set them is not part of this bench.
 vmid mid 0 {vdd / 2}
-vlow low 0 0.4
-xchin mid mid mid mid PH1 PH1B PH2 PH2B VDD VSS chopper_in
-xchfb mid mid mid mid PHF1 PHF1B PHF2 PHF2B VDD VSS chopper_fb
-xchout low low low low PHO1 PHO2 VSS chopper_out
-
-* Load chopper gates at PHO1B and PHO2B
-xload1 mid PHO1B mid VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload2 mid PHO1B mid VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload3 mid PHO2B mid VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload4 mid PHO2B mid VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vop op 0 0.7
+vcmc cmc 0 {vdd - 0.7}
+xbench ibias bench_current
+xbias ibias VDD bias_vcm bias_ready bias_nb ns bp bpc bnc bias_enable bias_disable VDD VSS bias
+xcore mid mid mid mid mid mid mid mid op op PH1 PH1B PH2 PH2B PHF1 PHF1B PHF2 PHF2B
++ PHO1 PHO2 PHO1B PHO2B ns bp bpc bnc cmc VDD VSS core
 
 * Settle devices and pins
 csettle SETTLE 0 20f

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from chop_measure import MeasureError, baseband_fit, chop_ripple, phasor, read_table, resample  # noqa: E402
+from chop_measure import DRIFT_ORDER, MeasureError, chop_average, chop_ripple, drift_fit, phasor, read_table, resample  # noqa: E402
+from op_check import CheckError, check as check_operating_points  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/model_tb.sv", "model/frontend_model.sv", "rtl/phase_gen.sv"]
@@ -88,6 +89,16 @@ def finish_ngspice(process, deck):
                     r"Cannot open", r"failed to load", r"could not find"):
         if re.search(pattern, text, re.MULTILINE | re.IGNORECASE):
             raise BenchError(f"{deck.parent / 'run.log'} reports '{pattern.strip('^')}'")
+    return text
+
+
+def finish_held(process, deck):
+    """As finish_ngspice, for a held-phase deck, whose operating points must all come from DC."""
+    text = finish_ngspice(process, deck)
+    try:
+        check_operating_points(str(deck.parent / "run.log"))
+    except CheckError as error:
+        raise BenchError(str(error))
     return text
 
 
@@ -198,16 +209,21 @@ def run_model(binary, params, out, **arguments):
 
 
 def chopped_figures(table, start):
-    """Gain, signed input-referred offset and ripple over one 500 Hz period from start."""
-    grid, wave = resample(table, start, start + 1 / SIGNAL_HZ, 20e-9)
-    gain = abs(phasor(grid, wave["vout"], SIGNAL_HZ)) / abs(phasor(grid, wave["vin"], SIGNAL_HZ))
-    residual = wave["vout"] - baseband_fit(grid, wave["vout"])
+    """Gain, signed input-referred offset and ripple over one 500 Hz period from start, read as the
+    chop bench reads the transistors' run."""
+    stop = start + 1 / SIGNAL_HZ
+    grid, wave = resample(table, start, stop, 20e-9)
+    centres, averaged = chop_average(table, start, stop, 20e-9)
+    _, vin_phasor, _ = drift_fit(centres, averaged["vin"], DRIFT_ORDER)
+    drift, vout_phasor, _ = drift_fit(centres, averaged["vout"], DRIFT_ORDER)
+    gain = abs(vout_phasor) / abs(vin_phasor)
+    residual = wave["vout"] - np.polyval(drift[::-1], grid - np.mean(centres))
     return {"gain_db": 20 * math.log10(gain), "offset_uv": float(np.mean(wave["vout"])) / gain * 1e6,
             "ripple_mvpp": chop_ripple(grid, residual, 20e-9) * 1e3}
 
 
 def model_chop(binary, params, folder):
-    table = run_model(binary, params, folder / "model_chop.txt", mode="chop", stop_ms=4.05, record_from_ms=1.99)
+    table = run_model(binary, params, folder / "model_chop.txt", mode="chop", stop_ms=4.06, record_from_ms=1.99)
     figures = chopped_figures(table, 2.0e-3)
     figures["offset_uv"] = abs(figures["offset_uv"])
     return figures
@@ -270,11 +286,11 @@ def main():
         chop_deck = write_deck("benches/chop.sp", run_dir / "chop", header, netlist)
         chop = start_ngspice(chop_deck)
         blocks_deck = write_deck("benches/model/blocks.sp", run_dir / "blocks", header, netlist, {"miller.inc": miller})
-        blocks_log = finish_ngspice(start_ngspice(blocks_deck), blocks_deck)
+        blocks_log = finish_held(start_ngspice(blocks_deck), blocks_deck)
         held_deck = write_deck("benches/model/held.sp", run_dir / "held", header, netlist)
-        held_log = finish_ngspice(start_ngspice(held_deck), held_deck)
+        held_log = finish_held(start_ngspice(held_deck), held_deck)
         noise_deck = write_deck("benches/noise.sp", run_dir / "noise", header, netlist)
-        finish_ngspice(start_ngspice(noise_deck), noise_deck)
+        finish_held(start_ngspice(noise_deck), noise_deck)
 
         # Fold the held-phase noise into the chopped estimate
         fold = subprocess.run([sys.executable, str(ROOT / "scripts/noise_fold.py"),

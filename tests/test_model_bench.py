@@ -214,8 +214,7 @@ def test_model_runs_the_same_in_icarus(tmp_path, model_binary):
     subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True)
     out = tmp_path / "icarus.txt"
     result = subprocess.run(["vvp", "-n", str(image), f"+model_params={params}", f"+out={out}", "+mode=chop",
-                             "+stop_ms=4.05", "+record_from_ms=1.99"], capture_output=True, text=True)
+                             "+stop_ms=4.06", "+record_from_ms=1.99"], capture_output=True, text=True)
     assert "model_tb: done" in result.stdout, result.stdout + result.stderr
-    grid, wave = model_bench.resample(model_bench.read_table(out, ("time", "vin", "vout")), 2.0e-3, 4.0e-3, 20e-9)
-    gain = abs(model_bench.phasor(grid, wave["vout"], 500.0)) / abs(model_bench.phasor(grid, wave["vin"], 500.0))
-    assert 20 * math.log10(gain) == pytest.approx(verilator_db, abs=0.002)
+    icarus_db = model_bench.chopped_figures(model_bench.read_table(out, ("time", "vin", "vout")), 2.0e-3)["gain_db"]
+    assert icarus_db == pytest.approx(verilator_db, abs=0.002)

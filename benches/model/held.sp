@@ -36,21 +36,29 @@ ghold_n hold_n 0 hold_n 0 1
 gdrive_p 0 xdut.sp hold_p 0 1m
 gdrive_n 0 xdut.sn hold_n 0 1m
 
+* Allow more Newton iterations for the nA bias currents, as the ac bench does, so that ngspice does
+* not fall back to a transient operating point
+.option itl1=2000
+
 .control
 set num_threads=1
 option numdgt=10
 set wr_singlescale
 set wr_vecnames
 
-* Output offset in each held phase, unity gain at DC through the hold
+* Output offset in each held phase, unity gain at DC through the hold, and VCM_REF against VDD/2
 op
 let out_a = v(out_p) - v(out_n)
 echo "out_offset_a_v = $&out_a"
+let vcm_ref_error_a_mv = 1000 * abs(v(xdut.vcm_ref) - v(vdd) / 2)
+echo "vcm_ref_error_a_mv = $&vcm_ref_error_a_mv"
 alterparam phase_two=1
 reset
 op
 let out_b = v(out_p) - v(out_n)
 echo "out_offset_b_v = $&out_b"
+let vcm_ref_error_b_mv = 1000 * abs(v(xdut.vcm_ref) - v(vdd) / 2)
+echo "vcm_ref_error_b_mv = $&vcm_ref_error_b_mv"
 
 * OTA response and the summing-node balance, phase 1
 alterparam phase_two=0
