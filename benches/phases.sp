@@ -24,19 +24,21 @@ rdt1 dt_source DT1 1k
 rdt0 dt_source DT0 1k
 
 .include $ROOT/benches/phase_gen.inc
-.include $ROOT/benches/electrodes.inc
 
 xclk P1N P2 PO1N SETTLEN PRESETN PH1 PH1B PH2 PH2B PHO1 PHO1B PHO2 PHO2B PHF1 PHF1B PHF2 PHF2B
 + SETTLE SETTLEB PRESETB PH1_PIN PH2_PIN
 + VDD VSS clock_buffers
 
-* Core as the switch load, signals at mid-supply and the first stage biased
-* OP, ON and CMC are held, because the second stage that would set them is not part of this bench.
+* Core as the switch load, signals at mid-supply
+* The first stage's bias lines and outputs are held at their typical operating levels, so that the
+* load chopper's gates see their working channel. The bias block's 240 pF tap would only slow the run.
 vmid mid 0 {vdd / 2}
-vop op 0 0.7
-vcmc cmc 0 {vdd - 0.7}
-xbench ibias bench_current
-xbias ibias VDD bias_vcm bias_ready bias_nb ns bp bpc bnc bias_enable bias_disable VDD VSS bias
+vop op 0 0.65
+vns ns 0 0.87
+vbnc bnc 0 1.09
+vbp bp 0 {vdd - 1.05}
+vbpc bpc 0 {vdd - 1.29}
+vcmc cmc 0 {vdd - 0.66}
 xcore mid mid mid mid mid mid mid mid op op PH1 PH1B PH2 PH2B PHF1 PHF1B PHF2 PHF2B
 + PHO1 PHO2 PHO1B PHO2B ns bp bpc bnc cmc VDD VSS core
 

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was designed, and a second time later, by reading the
 specification and the plan and working concrete cases through them. Nothing in either review was
-simulated. Each case that held is listed here with its fix and the run or test that covers it. No
-limit of the specification was eased.
+simulated. The first cut and the first revision were then reviewed as built, each section saying
+what was run for it. Each case that held is listed here with its fix and the run or test that covers
+it. No limit of the specification was eased.
 
 First review
 ------------
@@ -291,10 +292,10 @@ itself. A1 and A4 are rules for the layout.
      - A make target sweeps a DC electrode offset of 0 to 10 mV at every corner.
      - ``make input_range`` (``doc/records/input_range.csv``).
 
-Changes made in this revision
------------------------------
+Changes made after the review of the first cut
+----------------------------------------------
 
-These changes have not had an independent review yet.
+These changes were read again in the review of the first revision as built, below.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +328,100 @@ These changes have not had an independent review yet.
      - Medium
      - Whole columns of Cin_P and Cin_N in the order P N N P, whose centroids still coincide.
      - ``ratio`` row, ``make coupling``.
+
+Review of the first revision as built
+-------------------------------------
+
+The circuits, the ac and chop benches, the model's block decks and bench script, the phase generator
+and the extracted netlists of the five drawn blocks were read again, and one operating point with
+the choppers held was run at slow_cold and fast_hot. No chop, noise or mismatch run was made for the
+review itself. The fixes below were made afterwards, and each names the run or test that now covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The front end joined the five drawn blocks with ideal nets, so the S, Y and A routes and the
+       clock lines between blocks carried no capacitance. At 99 uV per fF, the worst sample's 21.6 uV
+       of room was about 0.22 fF of parallel metal.
+     - High
+     - The core is drawn as one cell (``layout/core.tcl``) with its routes, and every row of the front
+       end simulates its extraction. No clock couples onto SP or SN in the extraction. The first
+       drawing ran the input chopper's clocks beside the A risers (note ``core-a-clock-coupling``),
+       which the nominal ripple showed, and they now leave sideways.
+     - ``clock_charge`` row of ``signoff/core.toml``, with a planted SP-beside-PHO2B fault. Every row
+       of ``signoff/frontend.toml``, the ``offset`` row among them. ``make offset100``.
+   * - B2
+     - The coupling record checked chosen node pairs. The extracted first stage had 4.35 aF from
+       PHO1B onto CMC against 123.6 aF from PHO2B.
+     - Medium
+     - ``make coupling`` lists every net of the extracted core against every clock and names the
+       largest unmatched coupling onto S and onto any other net. A VDD strap between the load and
+       CHload rows of the first stage, and a VDD line beside the core's CMC route, bring CMC to
+       4.3 and 5.0 aF in the stage.
+     - ``make coupling`` (``doc/records/clock_coupling.txt``).
+   * - B3
+     - An operating point with the choppers held fell back to a transient one at slow_cold and left
+       VCM_REF at 0.37 V instead of 0.81 V, and the only guard, S minus VCM_REF, read zero.
+     - Medium
+     - ``scripts/op_check.py`` voids a run whose log shows ngspice's transient fallback. The ac,
+       noise and model decks allow 2000 Newton iterations and print VCM_REF against VDD/2.
+     - ``vcm_ref_ac`` and ``vcm_ref_noise`` rows (at most 3 mV), ``op_check`` as the post of the ac
+       and noise benches and inside the model bench.
+   * - B4
+     - The gain read 39.84, 40.10 and 40.34 dB at 0, 4 and 8 mV of electrode offset at slow_cold.
+     - Medium
+     - The circuit's gain does not move. The electrodes' DC settles through the chopped input's load
+       in 2.3 ms, and the one-period phasor read that ramp as signal (note
+       ``gain-electrode-offset``). The gain is now read from a fit of a ramp and the 500 Hz harmonics
+       to the chopping-period average.
+     - ``gain_electrode_offset`` row (4 mV at every corner), ``make input_range``, known-answer tests
+       of ``scripts/chop_measure.py``.
+   * - B5
+     - The README's CI time was stale, and the model bench repeats a whole chop run at each corner to
+       read one gain.
+     - Low
+     - The README gives the time of the last clean-clone run. The model bench keeps its own chop run,
+       because the sign-off runs every bench in its own folder and benches share no results. It
+       starts that run first and makes its block runs beside it, so it costs about one chop run of
+       wall time a corner.
+     - CI time in the README.
+
+Changes made in this revision
+-----------------------------
+
+These changes have not had an independent review yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The NMOS sinks carried most of the input noise (2.00 to 2.18 uVrms), which left no room for
+       the DC servo's capacitors at S.
+     - Medium
+     - Each 1 uA sink unit is two 2/12 devices in series, on a gate line NS of its own from a BP unit
+       into a diode of the same stack. NB, which the CMFB tails share, is unchanged, because their
+       drains sit at 0.24 V at slow_cold. The NMOS cascode's diode is 0.42/12, which holds F at
+       0.42 V.
+     - ``noise`` row, ``transconductance`` row of ``signoff/first_stage.toml``, ac rows at every
+       corner.
+   * - F2
+     - With EN low the IBIAS pin sank its 5 uA.
+     - Low
+     - The input diodes take their drain through an LVT switch on ENABLE and their gate from the pin,
+       which a PMOS pulls to VDD while EN is low.
+     - ``make standby`` (``doc/records/standby.csv``), ``startup`` bench.
+

@@ -65,7 +65,7 @@ alterparam phase_two=0
 reset
 ac dec 10 0.01 10meg
 let vs = v(xdut.sp) - v(xdut.sn)
-let va = v(xdut.ap) - v(xdut.an)
+let va = v(xdut.xcore.ap) - v(xdut.xcore.an)
 let vy = v(xdut.yp) - v(xdut.yn)
 let vo = v(out_p) - v(out_n)
 let ota_re = real(vo / vs)

@@ -44,16 +44,22 @@ between layers. Over the first stage, which uses metal1 to metal3, only metal4 i
   reached by a via3 at their labels.
 - PHO1B and PHO2B turn west and rise past the stage's west end. A VDD line on metal2 and metal4
   separates them from CMC (see the note on CMC beside the load chopper's clocks).
+- The input chopper's clock lines run west on metal2 to the west edge, and the feedback chopper's
+  east to the east edge, so that no clock runs beside the risers of A or Y (see the note on the
+  input chopper's clocks beside the A risers).
 
 ## Pins
 
-Every pin is a metal4 line end at the north or south edge, except SP and SN, which end on metal5.
-VDD and VSS come out in several pieces, which `signoff/core.toml` declares as joined.
+The pins at the north and south edges are metal4 line ends, except SP and SN, which end on metal5.
+The chopper clocks end on metal2 at the west and east edges. VDD and VSS come out in several pieces,
+which `signoff/core.toml` declares as joined.
 
-| edge | pins, west to east |
+| edge | pins |
 |---|---|
-| north | VDD, PH1B, PH2B, IN_N, PHO2B, PHO1B, VDD, CMC, BPC, OP, BNC, VSS, PHO1, PHO2, VSS, BP, VDD, SP, VDD, YP, PHF1B, PHF2B, OUT_N |
-| south | IN_P, PH1, PH2, VSS, ON, NS, SN, VSS, OUT_P, PHF1, PHF2, YN, VSS |
+| north, west to east | VDD, IN_N, PHO2B, PHO1B, VDD, CMC, BPC, OP, BNC, VSS, PHO1, PHO2, VSS, BP, VDD, SP, VDD, YP, OUT_N |
+| south, west to east | IN_P, VSS, ON, NS, SN, VSS, OUT_P, YN, VSS |
+| west, south to north | PH2, PH1, PH1B, PH2B |
+| east, south to north | PHF1, PHF2, PHF2B, PHF1B |
 
 ## Results
 
