@@ -15,10 +15,11 @@ Back-to-back pseudo-resistors across each Cfb set the summing-node common mode. 
 phase generator divides the 2.56 MHz clock by 128, inserts the input chopper's dead time and runs the
 start-up sequence.
 
-The choppers, the capacitor array and the first stage are drawn and extracted. Every transistor
-figure of the front end below comes from a simulation in which those five blocks are their extracted
-netlists (capacitance only) and the bias, second stage, pseudo-resistors and clock buffers are
-schematics with estimated wire loads. This is called the extracted core below. A real-number
+The choppers, the capacitor array and the first stage are drawn, and placed and wired as one cell,
+the core. Every transistor figure of the front end below comes from a simulation in which the core is
+its extracted netlist (capacitance only), with the routes between its blocks, and the bias, second
+stage, pseudo-resistors and clock buffers are schematics with estimated wire loads. This is called
+the extracted core below. A real-number
 SystemVerilog model of the whole front end, described in its own section, takes its parameters from
 simulations of the same netlists at each corner.
 
@@ -97,33 +98,38 @@ Records made outside CI name their make target and record file.
      - Limit
    * - Gain
      - 500 Hz, 1 mVpp through the electrodes, DT = 3
-     - 39.84 dB
-     - 39.88 dB
+     - 39.85 dB
+     - 39.89 dB
      - 39.5 to 40.5 dB
+   * - Gain with 4 mV of electrode offset
+     - as above, DC offset behind the electrodes
+     - 39.84 dB
+     - 39.89 dB
+     - 39.5 to 40.5 dB (the project's own row)
    * - Residual input offset
      - chopping, DT = 3, 30 samples
-     - 0.33 uV
-     - 8.4 uV
+     - 0.11 uV
+     - 12.2 uV
      - at most 30 uV
    * - Residual input offset at DT = 0
      - 30 samples (``make offset_dt0``)
-     - 0.35 uV
-     - 9.0 uV
+     - 0.03 uV
+     - 10.7 uV
      - at most 30 uV
    * - Residual input offset spread
      - tt, DT = 3, 100 samples (``make offset100``)
-     - standard deviation 6.5 uV
-     - worst 17.9 uV
+     - standard deviation 5.1 uV
+     - worst 16.0 uV
      -
    * - Input noise, 0.5 Hz to 1 kHz
      - estimate, electrodes included
-     - 2.00 uVrms
-     - 2.18 uVrms
+     - 1.28 uVrms
+     - 1.44 uVrms
      - at most 2.5 uVrms
    * - Closed-loop bandwidth
      - held phase, through the electrodes
-     - 4.53 kHz
-     - 5.17 kHz
+     - 4.54 kHz
+     - 5.18 kHz
      - at least 3 kHz
    * - Phase margin, differential loop
      - held phases
@@ -132,12 +138,12 @@ Records made outside CI name their make target and record file.
      - at least 55 deg
    * - Phase margin, common-mode loop
      - held phases
-     - 74.5 deg
-     - 86.5 deg
+     - 74.2 deg
+     - 86.4 deg
      - at least 55 deg
    * - Phase margin with SETTLE high
      - worse held phase, differential and common mode
-     - 74.5 deg
+     - 74.2 deg
      - 98.0 deg
      - at least 55 deg
    * - SETTLE loop plateau
@@ -152,13 +158,13 @@ Records made outside CI name their make target and record file.
      - at least 8.5 MOhm
    * - Power
      - 1.8 V, 27 C, analog blocks and clock buffers, bench current excluded
-     - 77.8 uW
+     - 79.7 uW
      -
      - at most 250 uW
    * - Standby current from VDD
      - EN low, ``make standby`` (``doc/records/standby.csv``)
      - 0.03 nA
-     - 714 nA
+     - 717 nA
      -
    * - Start-up
      - supply ramp with EN high, and EN rise from S and OUT at VDD
@@ -170,20 +176,25 @@ Records made outside CI name their make target and record file.
      - 0.070 dB
      - 0.097 dB
      - at most 0.2 dB
+   * - VCM_REF against VDD/2
+     - every held-phase operating point of the ac and noise benches
+     - 1.52 mV
+     - 1.93 mV
+     - at most 3 mV (the project's own row)
    * - Output ripple at 20 kHz (stretch)
      - 30 samples, read from 2 to 4 ms
-     - 0.16 mVpp
-     - 159 mVpp
-     - under 100 mVpp, missed
+     - 2.7 mVpp
+     - 91.6 mVpp
+     - under 100 mVpp
    * - CMRR at 50 Hz (stretch)
      - 3 samples a corner, ``make cmrr`` (``doc/records/cmrr.csv``)
      - 98.1 dB
-     - 119.5 dB
+     - 112.6 dB
      - above 90 dB
    * - PSRR at 50 Hz
      - 3 samples a corner, ``make psrr`` (``doc/records/psrr.csv``)
-     - 100.8 dB
-     - 134.8 dB
+     - 92.3 dB
+     - 114.1 dB
      -
 
 The CMRR row is recorded outside CI, on the extracted core, and read back by the sign-off.
@@ -200,8 +211,11 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate. ``be
 the input and output choppers by the odd harmonics of 20 kHz (up to the 19th) before integrating over
 0.5 Hz to 1 kHz. The held-phase density is flicker noise up to tens of kHz, which chopping
 moves to 20 kHz and beyond. The dashed lines give the flat density that carries the chopped estimate
-over the band: 65 nV/rtHz at tt, 63 nV/rtHz at slow_cold and 69 nV/rtHz at fast_hot (the sign-off
-run above). The NMOS sinks of the first stage carry most of it.
+over the band: 41.6 nV/rtHz at tt, 40.4 nV/rtHz at slow_cold and 45.5 nV/rtHz at fast_hot (the
+sign-off run above). The input pair and the NMOS sinks of the first stage carry most of it, and the
+electrode resistors about a tenth of the power. Each sink unit is two 2/12 devices in series on a
+gate line of its own, which gives it about half the gm of the 2/8 unit that it replaced, and cut the
+estimate from 2.00 to 2.18 uVrms to 1.28 to 1.44 uVrms.
 
 .. image:: img/noise_density.png
 
@@ -232,19 +246,20 @@ last 100 us (``doc/records/standby.csv``, extracted core):
      - Current into IBIAS
    * - tt
      - 5.8 nA
-     - 5.05 uA
+     - 0.004 nA
    * - slow_cold
      - 0.03 nA
-     - 5.05 uA
+     - 0.0001 nA
    * - fast_hot
-     - 714 nA
-     - 5.06 uA
+     - 717 nA
+     - 0.56 nA
 
 The fast_hot figure is leakage at 70 C. A one-off operating point with a supply for each block,
 which is not kept as a record, put 719 of its 721 nA in the clock buffers. The phase generator's own leakage is not included,
-because it is simulated as logic with no supply pin. The IBIAS pin still sinks the bench current, because its
-diode-connected input device is not switched, so the chip's bias generator must be turned off with
-EN to save those 5 uA.
+because it is simulated as logic with no supply pin. With EN low the input diodes' drain is opened by
+a switch and a small PMOS pulls the IBIAS pin to VDD, so your bias generator must be able to rise to
+VDD. The bench feeds the pin from a PMOS mirror at the corner's VDD, which then carries almost
+nothing.
 
 Offsets with the choppers held
 ------------------------------
@@ -253,13 +268,14 @@ With the clock-buffer inputs held, the loop closes at DC through the pseudo-resi
 so the output offset is the amplifier's own offset in that phase. It changes sign between the two
 phases, which is what the choppers remove. ``make held_offset`` records 10 samples a corner in
 ``doc/records/held_offset.csv`` (extracted core). At tt and fast_hot the output offset lies within
-plus or minus 2.5 mV. At slow_cold the operating point with the choppers held is poorly defined,
-because the summing nodes are held only by femtoampere currents, and single samples read up to
-10 mV, while the summing-node offset stays within 1.9 mV at every corner.
+plus or minus 1.6 mV. At slow_cold the operating point with the choppers held is poorly defined,
+because the summing nodes are held only by femtoampere currents: 6 of the 10 samples needed ngspice's
+transient fallback and are marked doubtful, and single samples read up to 19 mV, while the
+summing-node offset stays within 1.6 mV at every corner.
 
 With chopping on and only the load chopper CHload held in one phase, the loads' mismatch is no
-longer chopped. The residual offset of the same 10 samples then reads 48 uV to 1.54 mV over the
-corners (worst at slow_cold, sample 9), up to 50 times the limit (``make held_offset``,
+longer chopped. The residual offset of the same 10 samples then reads 51 uV to 1.21 mV over the
+corners (worst at slow_cold, sample 2), up to 40 times the limit (``make held_offset``,
 ``doc/records/chload_held.csv``, extracted core).
 
 Timing
@@ -272,7 +288,8 @@ and the feedback chopper breaks before it makes (about 2 ns), so the loop stays 
 input chopper's gap. After reset, PRESET ties the summing nodes to VCM_REF for four chopping periods,
 and SETTLE holds them near VCM_REF through about 20 MOhm until the middle of the 33rd period's phase 1
 (about 1.61 ms). The figures below are those of the phases bench in the sign-off run above
-(extracted core, clock buffers with estimated wire loads).
+(the clock buffers with estimated wire loads, driving the extracted core with the first stage's
+bias held at its typical levels).
 
 .. list-table::
    :header-rows: 1
@@ -288,17 +305,17 @@ and SETTLE holds them near VCM_REF through about 20 MOhm until the middle of the
    * - Input chopper gap, DT = 0
      - 390.6 ns
      - 390.5 ns
-     - 390.2 ns
+     - 390.1 ns
    * - Input chopper gap, DT = 3
      - 1562.4 ns
      - 1562.5 ns
-     - 1562.2 ns
+     - 1562.1 ns
    * - Output chopper overlap (make before break)
-     - 3.2 ns
+     - 3.3 ns
      - 4.8 ns
      - 2.6 ns
    * - Feedback chopper gap (break before make)
-     - 2.4 ns
+     - 2.3 ns
      - 3.3 ns
      - 2.0 ns
 
@@ -361,29 +378,30 @@ core):
      - Ripple
    * - 0 mV
      - 0 V
-     - 39.84 to 39.88 dB
-     - 897 / 809 / 985 mV
-     - under 0.3 mVpp
+     - 39.85 to 39.89 dB
+     - 897 / 808 / 987 mV
+     - under 1 mVpp
    * - 4 mV
      - 0.38 V
-     - 40.09 to 40.10 dB
-     - 894 / 837 / 965 mV
-     - 8 to 9 mVpp
+     - 39.84 to 39.89 dB
+     - 898 / 817 / 982 mV
+     - 9 to 10 mVpp
    * - 8 mV
      - 0.76 to 0.77 V
-     - 40.28 to 40.34 dB
-     - 758 / 989 / 792 mV
-     - 16 to 18 mVpp
+     - 39.85 to 39.89 dB
+     - 789 / 788 / 850 mV
+     - 18 to 19 mVpp
    * - 10 mV
-     - 0.96 V
-     - 40.38 to 40.43 dB
-     - 662 / 1062 / 695 mV
-     - 20 to 23 mVpp
+     - 0.96 to 0.97 V
+     - 39.84 to 39.89 dB
+     - 693 / 692 / 753 mV
+     - 22 to 24 mVpp
 
-Up to 4 mV the output common mode stays within 30 mV of its rest level. Beyond that the CMFB sense
-pairs saturate and the common mode moves by up to 250 mV at 10 mV, while the gain rises by 0.5 dB.
-Only positive offsets were swept, and the circuit is symmetric. Keep the electrode offset within
-plus or minus 4 mV until the DC servo of a later revision exists.
+Up to 4 mV the output common mode stays within 10 mV of its rest level. Beyond that the CMFB sense
+pairs saturate and the common mode falls by up to 235 mV at 10 mV, while the gain stays within
+0.01 dB. Only positive offsets were swept, and the circuit is symmetric. The ``gain_electrode_offset``
+row of the sign-off holds the gain at 4 mV at every corner. Keep the electrode offset within plus or
+minus 4 mV until the DC servo of a later revision exists.
 
 Supply and common-mode rejection
 --------------------------------
@@ -401,20 +419,21 @@ with 100 mVpp of 50 Hz common mode on both electrodes (``doc/records/cmrr.csv``)
      - Differential output over the supply's 50 Hz
      - Output common mode over the supply's 50 Hz
    * - tt
-     - 108.6 / 106.5 / 102.1 dB
-     - -68.7 / -66.6 / -62.2 dB
-     - -6.1 dB
+     - 105.4 / 111.6 / 105.3 dB
+     - -65.5 / -71.7 / -65.4 dB
+     - -6.0 dB
    * - slow_cold
-     - 102.4 / 106.0 / 106.0 dB
-     - -62.6 / -66.1 / -66.2 dB
-     - -6.2 dB
-   * - fast_hot
-     - 134.8 / 103.3 / 100.8 dB
-     - -94.9 / -63.4 / -60.9 dB
+     - 94.5 / 92.3 / 102.3 dB
+     - -54.7 / -52.4 / -62.4 dB
      - -6.1 dB
+   * - fast_hot
+     - 114.1 / 110.2 / 103.8 dB
+     - -74.3 / -70.3 / -63.9 dB
+     - -6.0 dB
 
-A one-off run at tt without mismatch, not kept as a record, gave 107.2 dB, inside the spread of the samples, so the differential
-leak does not come from mismatch alone. The output common mode follows VDD/2 by design, since VCM_REF
+The worst sample gives 92.3 dB (slow_cold, sample 2), and the samples of one corner spread by up to
+10 dB. A run without mismatch was not made for this revision, so how much of the leak does not come
+from mismatch is not known. The output common mode follows VDD/2 by design, since VCM_REF
 is half the supply. In this bench the phase generator's outputs stay at the corner's fixed supply
 while the clock buffers see the 50 Hz.
 
@@ -452,7 +471,8 @@ of the same netlists that the sign-off uses:
    * - Parameter
      - Simulation
    * - Cin, Cfb
-     - AC of the extracted capacitor array, A, Y and S driven in turn (``benches/model/blocks.sp``)
+     - AC of the extracted core, driven at IN through the input chopper held straight and at Y with
+       the feedback chopper open, S held by sources (``benches/model/blocks.sp``)
    * - Cp
      - charge balance at S in a closed-loop AC of the whole front end held in phase 1, at 1 kHz
        (``benches/model/held.sp``)
@@ -487,49 +507,49 @@ transistors are the ``ac`` and ``noise`` benches of the same run):
      - slow_cold
      - fast_hot
    * - Gain, model / transistors
-     - 39.951 / 39.881 dB
-     - 39.941 / 39.844 dB
-     - 39.959 / 39.877 dB
+     - 39.955 / 39.885 dB
+     - 39.946 / 39.849 dB
+     - 39.962 / 39.880 dB
    * - Gain error (the row)
      - 0.070 dB
      - 0.097 dB
      - 0.082 dB
    * - Bandwidth, held phase, model / transistors
-     - 4.83 / 4.89 kHz
-     - 4.47 / 4.53 kHz
-     - 5.26 / 5.17 kHz
+     - 4.84 / 4.90 kHz
+     - 4.48 / 4.54 kHz
+     - 5.27 / 5.18 kHz
    * - Input noise, model output / .noise estimate
-     - 2.03 / 2.05 uVrms
-     - 1.98 / 2.00 uVrms
-     - 2.17 / 2.18 uVrms
+     - 1.31 / 1.32 uVrms
+     - 1.27 / 1.28 uVrms
+     - 1.43 / 1.44 uVrms
    * - Residual offset, model / transistors, no mismatch
-     - 0.82 / 0.59 uV
-     - 0.93 / 0.91 uV
-     - 0.72 / 0.13 uV
+     - 0.82 / 0.29 uV
+     - 0.93 / 0.10 uV
+     - 0.72 / 0.80 uV
    * - Ripple, model / transistors, no mismatch
-     - 0.02 / 0.20 mVpp
-     - 0.02 / 0.12 mVpp
-     - 0.05 / 0.28 mVpp
+     - 0.02 / 0.76 mVpp
+     - 0.02 / 0.62 mVpp
+     - 0.05 / 0.93 mVpp
    * - Cin, Cfb, Cp
-     - 10.49 pF, 104.8 fF, 0.95 pF
-     - 11.94 pF, 119.4 fF, 0.93 pF
-     - 9.16 pF, 91.5 fF, 0.74 pF
+     - 10.49 pF, 104.8 fF, 0.97 pF
+     - 11.94 pF, 119.4 fF, 0.95 pF
+     - 9.16 pF, 91.5 fF, 0.75 pF
    * - gm1, Cm
-     - 51.9 uS, 15.6 pF
-     - 53.2 uS, 17.5 pF
-     - 49.4 uS, 13.8 pF
+     - 52.1 uS, 15.6 pF
+     - 53.4 uS, 17.5 pF
+     - 49.6 uS, 13.8 pF
    * - A0, f2
-     - 129 dB, 2.8 MHz
-     - 129 dB, 5.0 MHz
-     - 128 dB, 1.9 MHz
+     - 128 dB, 2.7 MHz
+     - 129 dB, 4.7 MHz
+     - 122 dB, 1.8 MHz
    * - Pseudo-resistor Rp, settle resistance
      - 27 TOhm, 20.2 MOhm
-     - 21 TOhm, 20.2 MOhm
+     - 284 TOhm, 20.2 MOhm
      - 284 GOhm, 24.5 MOhm
    * - Noise density
-     - 64.7 nV/rtHz
-     - 63.2 nV/rtHz
-     - 69.1 nV/rtHz
+     - 41.6 nV/rtHz
+     - 40.4 nV/rtHz
+     - 45.5 nV/rtHz
 
 The model reads about 0.08 dB more gain than the transistors at every corner. It leaves out the
 switches' on-resistance, their charge injection and the feedback chopper's 2 ns break. Without
@@ -542,21 +562,21 @@ Records made on the model, each by one make target, with the parameters of a ``m
 that corner:
 
 * ``make model_ripple`` (``doc/records/model_ripple.csv``): 10 s at fast_hot from a zero start, with
-  the pair offset of the worst ripple sample (fast_hot sample 8, 1.96 mV, from the held-phase record).
-  The ripple falls from 174 mVpp in the first 2 ms, where the chop bench reads 159 mVpp on the
-  transistors, to a steady 24.4 mVpp after about 3 s. The pseudo-resistors store the pair's offset on
-  S with a time constant of about 0.5 s at fast_hot. At tt they are about 100 times larger, so the
-  same settling should take about 100 times longer (not run).
+  the pair offset of the worst ripple sample (fast_hot sample 4, -1.24 mV, from the held-phase
+  record). The ripple falls from 110 mVpp in the first 2 ms, where the chop bench reads 91.6 mVpp on
+  the transistors, to 24 mVpp after 1 s and a steady 15.4 mVpp after about 3 s. The pseudo-resistors
+  store the pair's offset on S with a time constant of about 0.4 s at fast_hot. At tt they are about
+  100 times larger, so the same settling should take about 100 times longer (not run).
 * ``make model_spectrum`` (``doc/records/model_spectrum.csv``): 4 s of output at tt with the chop
-  stimulus and noise. Gain 39.95 dB, THD -69 dB, SNR 44.9 dB in 0.5 Hz to 1 kHz for 1 mVpp, input
-  noise 2.02 uVrms.
+  stimulus and noise. Gain 39.95 dB, THD -73 dB, SNR 48.7 dB in 0.5 Hz to 1 kHz for 1 mVpp, input
+  noise 1.30 uVrms.
 * ``make model_linearity`` (``doc/records/model_linearity.csv``): the gain at tt stays at 39.95 dB
   within 0.01 dB from 1 to 30 mVpp and drops once the output reaches the model's assumed 1.5 V limit
   (35 mVpp). The model has no other nonlinearity, so this record shows only where the output limits.
   The transistors' large-signal behaviour is in Input range.
 * ``make model_fault`` (``doc/records/model_fault.csv``): the planted Miller capacitor fault (44 x 88
   um units instead of 44 x 44 um) on a copy at tt. Cm goes from 15.6 to 31.1 pF, and the model's
-  bandwidth falls from 4.83 to 2.42 kHz with the transistors' from 4.89 to 2.52 kHz, which fails the
+  bandwidth falls from 4.84 to 2.42 kHz with the transistors' from 4.90 to 2.53 kHz, which fails the
   bandwidth row.
 
 .. image:: img/model_spectrum.png
@@ -612,7 +632,8 @@ electrodes. Its calibrated figures are 21.37 dB of gain and 12.59 uVrms of input
 Layout
 ------
 
-Each drawn block is one Magic Tcl script under ``layout/`` that places the PDK's device generators.
+Each drawn block is one Magic Tcl script under ``layout/`` that places the PDK's device generators,
+and ``layout/core.tcl`` places the five blocks' GDS as one cell and draws the routes between them.
 
 .. list-table::
    :header-rows: 1
@@ -621,25 +642,34 @@ Each drawn block is one Magic Tcl script under ``layout/`` that places the PDK's
      - Size
      - Matching
    * - chopper_in, chopper_fb
-     - 9.5 x 13.9 um, 9.5 x 12.9 um
+     - 13.3 x 13.9 um, 13.3 x 12.9 um
      - four gates in one row, mirrored about the centre, so every clock couples equally onto AP and AN
        (YP and YN)
    * - chopper_out
-     - 8.3 x 5.0 um
+     - 12.2 x 5.5 um
      - as the other choppers, exact symmetry on CP and CN
    * - cap_array
      - 233.0 x 120.6 um
      - whole columns of Cin_P and Cin_N (P N N P), common centroid, dummy ring, Cfb units at the east
        edge so that Y crosses no S plate
    * - first_stage
-     - 38.1 x 113.2 um
-     - pair in two rows D A B B A D over D B A A B D, sinks as a checkerboard, cascodes and loads
-       A B B A, CHload and its clocks at the top, 55 um from the pair
+     - 38.3 x 131.1 um
+     - pair in two rows D A B B A D over D B A A B D, stacked sinks as a checkerboard, cascodes and
+       loads A B B A, CHload and its clocks at the top, 55 um from the pair, behind a VDD strap
+   * - core
+     - 410.7 x 120.6 um
+     - the array at the centre, the first stage turned west of it with SP above SN on the array's
+       axis, S in mirror-image metal5 routes over the array's VSS dummies, no clock beside S, A or Y,
+       chopper clocks to pins at the west and east edges
 
-``make coupling`` prints the extracted coupling of each chopper clock onto the P and N signal nodes
-(``doc/records/clock_coupling.txt``). Onto SP and SN it is below the extraction's resolution, onto AP,
-AN, YP and YN it is equal on both sides, and the largest difference, 0.027 fF, falls on the load
-sources in the current path.
+``make coupling`` lists the extracted coupling of every net of the core onto every chopper clock
+(``doc/records/clock_coupling.txt``). No clock couples onto SP or SN at all. Onto any other signal or
+bias net the largest unmatched coupling is 0.59 fF, from PHO2B onto IN_N, where the electrodes' 47 nF
+swamp it. Onto the output chopper's C nodes it is 0.18 fF, whose charge refers to the input as well
+under 1 uV, and AP and AN see at most 0.10 fF more from one output-chopper clock than the other side,
+which the clock of the opposite phase cancels.
+
+.. image:: img/layout_core.png
 
 .. image:: img/layout_cap_array.png
 
@@ -650,19 +680,17 @@ sources in the current path.
 Limitations
 -----------
 
-* The ripple misses its stretch limit on the transistors, 159 mVpp worst of 30 samples read from
-  2 to 4 ms. It is about 80 times the input pair's offset. The model shows the pseudo-resistors
-  storing that offset on the summing nodes within seconds at fast_hot, down to 24 mVpp, and about
-  100 times more slowly at tt.
+* The ripple meets its stretch limit with little room, 91.6 mVpp worst of 30 samples read from 2 to
+  4 ms. It is about 90 times the input pair's offset. The model shows the pseudo-resistors storing
+  that offset on the summing nodes within seconds at fast_hot, and about 100 times more slowly at
+  tt. A ripple-reduction loop is planned for a later revision.
 * The amplifier is DC-coupled for electrode offsets. Keep them within plus or minus 4 mV.
 * The input chopper's on-resistance at slow_cold is 4.73 kOhm against its limit of 5 kOhm, since its
   PMOS was halved to cut the residual offset spread.
-* The sinks carry most of the input noise. Lowering their share needs the same degeneration in the
-  bias block's NB reference.
 * The noise figure is an estimate from .noise in the held phases, since ngspice has no periodic noise
   analysis.
 * The bias, second stage, pseudo-resistors and clock buffers are schematics with estimated wire
   loads. Only the core is drawn.
-* The IBIAS pin still sinks its 5 uA with EN low.
+* With EN low the IBIAS pin is pulled to VDD, so the bias generator that drives it must reach VDD.
 * The model's output limit of 1.5 V is assumed, and the model has no switch resistance, charge
   injection or clock feedthrough.

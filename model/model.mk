@@ -2,7 +2,7 @@
 
 MODEL_OUT ?= build/model_records
 RIPPLE_SECONDS ?= 10
-RIPPLE_SAMPLE ?= 8
+RIPPLE_SAMPLE ?= 4
 SPECTRUM_SECONDS ?= 4
 MODEL_RECORDS = $(PYTHON) scripts/model_records.py
 

@@ -287,6 +287,8 @@ def main():
         chop = start_ngspice(chop_deck)
         blocks_deck = write_deck("benches/model/blocks.sp", run_dir / "blocks", header, netlist, {"miller.inc": miller})
         blocks_log = finish_held(start_ngspice(blocks_deck), blocks_deck)
+        array_deck = write_deck("benches/model/array.sp", run_dir / "array", header, netlist)
+        blocks_log += finish_held(start_ngspice(array_deck), array_deck)
         held_deck = write_deck("benches/model/held.sp", run_dir / "held", header, netlist)
         held_log = finish_held(start_ngspice(held_deck), held_deck)
         noise_deck = write_deck("benches/noise.sp", run_dir / "noise", header, netlist)

@@ -1,24 +1,8 @@
-model blocks: capacitor array in the core, Miller capacitors and pseudo-resistors
+model blocks: Miller capacitors and pseudo-resistors
 .include $ROOT/benches/electrodes.inc
 .include miller.inc
 
 vsup vdd 0 {vdd}
-
-* Capacitor array inside the core, one differential drive at a time, S held at AC ground by its sources
-* CHin is held straight, so that IN drives A through its gates, and CHfb is held open.
-.param drive_a=0 drive_y=0
-xcore inp inn sp sn yp yn outp outn core_op core_op 0 vdd vdd 0 0 vdd 0 vdd
-+ 0 vdd vdd 0 probe_ns probe_bp probe_bpc probe_bnc core_cmc vdd 0 core
-vcore_op core_op 0 0.7
-vcore_cmc core_cmc 0 {vdd - 0.7}
-vinp inp 0 dc {vdd / 2} ac {drive_a / 2}
-vinn inn 0 dc {vdd / 2} ac {drive_a / 2} 180
-vyp yp 0 dc {vdd / 2} ac {drive_y / 2}
-vyn yn 0 dc {vdd / 2} ac {drive_y / 2} 180
-vsp sp 0 dc {vdd / 2}
-vsn sn 0 dc {vdd / 2}
-voutp outp 0 {vdd / 2}
-voutn outn 0 {vdd / 2}
 
 * Miller capacitor of one side, as the second stage's netlist has it
 xmiller miller_top 0 miller
@@ -41,6 +25,9 @@ epseudo_n pseudo_sn 0 probe_vcm 0 1
 esettle_n settle_sn 0 probe_vcm 0 1
 epreset_n preset_sn 0 probe_vcm 0 1
 
+* Allow more Newton iterations, because the nA settle bias needs more than the default at slow_cold
+.option itl1=2000
+
 .control
 set num_threads=1
 let w = 2 * pi * 1e3
@@ -51,18 +38,8 @@ op
 let vcm_ref_error_mv = 1000 * abs(v(probe_vcm) - v(vdd) / 2)
 echo "vcm_ref_error_mv = $&vcm_ref_error_mv"
 
-* Measure the array at 1 kHz, A and Y driven in turn
-alterparam drive_a=1
-reset
+* Measure the Miller capacitor at 1 kHz
 ac lin 1 1k 1k
-let cin_f = abs(imag(vsp#branch)) / w / 0.5
-echo "cin_f = $&cin_f"
-alterparam drive_a=0
-alterparam drive_y=1
-reset
-ac lin 1 1k 1k
-let cfb_f = abs(imag(vsp#branch)) / w / 0.5
-echo "cfb_f = $&cfb_f"
 let miller_f = abs(imag(vmiller#branch)) / w
 echo "miller_f = $&miller_f"
 

@@ -51,3 +51,12 @@ The tap figures come from a deck of the bias block alone, with and without a `ps
 `signoff sim signoff/frontend.toml ac --corner tt,slow_cold,fast_hot --schematic -j 2 --out build/benches/ac_final`
 and the same command for `noise` (`build/benches/noise_final`), with no transient operating point in
 any log. Both are on the schematics, because the first stage's layout was being redrawn.
+
+The guard found one more case once the model bench ran it at every corner. The model's block deck
+(`benches/model/blocks.sp`), which measures the pseudo-resistors with their own bias block, fell back
+at slow_cold with the default iteration limit and left its probe's VCM_REF 466 mV low, so the model's
+slow_cold Rp and settle resistance had come from an unsettled operating point. It now allows 2000
+iterations like the other held decks, and the capacitor measurement through the core has a deck of
+its own (`benches/model/array.sp`), with the first stage switched off, because the biased stage with
+held outputs did not converge at slow_cold either. Runs: `signoff sim signoff/frontend.toml model
+--corner slow_cold --out build/work/model_slow_cold`, no fallback in any log.

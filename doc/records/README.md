@@ -17,8 +17,8 @@ so you can open its deck, log and waveforms under `build/records/`.
 | `psrr.csv` | `make psrr` | `psrr`, 100 mVpp of 50 Hz on VDD while chopping at DT = 3 | 3 samples a corner |
 | `standby.csv` | `make standby` | `standby`, EN low with the clock running | 1 a corner, no mismatch |
 
-`make records` makes all of them. The benches of `benches/records.toml` use the extracted netlists
-of the five drawn blocks, as the front end's sign-off does, and sample N has seed N, so a sample of a
+`make records` makes all of them. The benches of `benches/records.toml` use the extracted netlist
+of the core with its wiring, as the front end's sign-off does, and sample N has seed N, so a sample of a
 record is the same draw as that sample of the sign-off's offset row.
 
 ## Model records
@@ -29,7 +29,7 @@ takes 3 to 5 minutes, and then runs the model, which takes seconds.
 
 | record | make target | what runs |
 |---|---|---|
-| `model_ripple.csv` | `make model_ripple` | 10 s at fast_hot from a zero start with the pair offset of one held-phase sample (`RIPPLE_SAMPLE`, default 8), ripple, gain and offset in a 2 ms window every 100 ms |
+| `model_ripple.csv` | `make model_ripple` | 10 s at fast_hot from a zero start with the pair offset of one held-phase sample (`RIPPLE_SAMPLE`, default 4, the worst ripple sample of the sign-off), ripple, gain and offset in a 2 ms window every 100 ms |
 | `model_spectrum.csv` | `make model_spectrum` | 4 s at tt with the chop stimulus and noise; gain, THD, SNR, input noise and the 20 kHz tone |
 | `model_linearity.csv` | `make model_linearity` | gain and THD at tt for 1 to 35 mVpp, noiseless, from 10 to 14 ms |
 | `model_fault.csv` | `make model_fault` | the `model` and `ac` benches at tt on a copy with `tests/faults/miller_cap_double.patch`, beside the product's |
@@ -40,19 +40,19 @@ Run the whole set once the circuit is frozen, from the project's root:
 
     make records
 
-It takes about 6 CPU hours, or about 2 hours on the 3 cores that it uses at a time (`RECORD_JOBS`).
-The times below come from runs of the extracted core. A chop run takes 100 to 110 CPU seconds at tt,
-and the other corners can be slower. A cmrr or psrr run takes 560 to 790 CPU seconds, depending on the
-corner and on the load of the machine (the same psrr run at tt took 764 and 636 seconds).
+It takes about 8 CPU hours, or about 1.5 hours with `RECORD_JOBS=5` beside `make cmrr` on an
+8-core machine. The times below come from the runs of 2026-12-24 on the extracted core, with the
+machine fully loaded. A chop run takes 170 to 180 CPU seconds, and a cmrr or psrr run 780 to 900 CPU
+seconds, depending on the corner and on the load of the machine.
 
 | target | runs | CPU time |
 |---|---|---|
-| `input_range` | 18 chop runs | about 32 minutes |
-| `held_offset` | 30 operating points and 30 chop-length runs | about 56 minutes |
-| `offset_dt0` | 30 chop runs | about 55 minutes |
-| `cmrr` | 9 runs of 21.8 ms | about 115 minutes |
-| `psrr` | 9 runs of 21.8 ms | about 100 minutes |
-| `standby` | 3 runs of 200 us | about 15 seconds |
+| `input_range` | 18 chop runs | about 52 minutes |
+| `held_offset` | 30 operating points and 30 chop-length runs | about 90 minutes |
+| `offset_dt0` | 30 chop runs | about 88 minutes |
+| `cmrr` | 9 runs of 21.8 ms | about 120 minutes |
+| `psrr` | 9 runs of 21.8 ms | about 126 minutes |
+| `standby` | 3 runs of 200 us | about 25 seconds |
 
 The targets take these variables:
 
@@ -64,7 +64,7 @@ The targets take these variables:
 | `RECORD_JOBS` | `3` | cores given to `signoff sim` |
 | `RECORDS` | `doc/records` | folder of the record files |
 | `RECORD_OUT` | `build/records` | folder of the runs |
-| `SCHEMATIC` | empty | set to 1 to simulate the schematics of the drawn blocks |
+| `SCHEMATIC` | empty | set to 1 to simulate the schematic of the drawn core |
 
 To try a target without touching the records, send its output to a scratch folder:
 
@@ -104,16 +104,16 @@ The `psrr` bench is the `cmrr_sim` bench with the disturbance moved from the ele
 The electrodes sit at a steady 0.9 V with the 500 Hz tone on top, and VDD carries 100 mVpp of 50 Hz
 around the corner's supply. The bench current keeps its own fixed supply, so only the VDD pin is
 disturbed. The phase generator's bridge outputs also stay at the corner's supply. The measurement
-(`scripts/psrr_measure.py`) reads the last whole 50 Hz period, from 1.8 ms. A run of the bench at tt
-without mismatch already gives a supply gain of -67.4 dB, inside the spread of the samples, so the
-differential figure is not set by mismatch alone. No sign-off row reads it. The output common mode
+(`scripts/psrr_measure.py`) reads the last whole 50 Hz period, from 1.8 ms. No sign-off row reads it. The output common mode
 follows VCM_REF, which is VDD/2, so `out_cm_supply_gain_db` is close to -6 dB.
 
 The `standby` bench holds EN low while the 2.56 MHz clock runs into the phase generator, which stays
 in reset. The current is averaged over a 200 us transient rather than read from an operating point,
-because a failed operating point turns into a transient one without notice. Two currents are not in
-`standby_na`. The IBIAS pin still sinks the bench current (about 5.05 uA at every corner), because
-the input diode stays on so that the pin keeps a level, and that current comes from the bench source.
-The phase generator runs in d_cosim without a supply pin, so its leakage is missing too. An operating
+because a failed operating point turns into a transient one without notice. With EN low the bias block opens
+its input diode and pulls the IBIAS pin to VDD, so the bench feeds the pin from a PMOS mirror on a
+supply of its own at the corner's VDD, as a chip's bias generator would, and `ibias_na` is what that
+mirror still pushes into the pin. An ideal current source would force its 5 uA into any pin level
+and could not show the pin switching off. The phase generator runs in d_cosim without a supply pin,
+so its leakage is not in `standby_na`. An operating
 point of the fast_hot deck with a separate supply for each block put 719 of its 721 nA in the clock
 buffers.
