@@ -3,7 +3,9 @@ ac bench: loop gains and bandwidth with the choppers held
 
 * Front end wired with loop-break sources
 * The wiring repeats frontend.spice, with a series source between each output and CHfb (differential
-* loop) and between the CMFB output and the first-stage loads (common-mode loop).
+* loop) and between the CMFB output and the first-stage loads (common-mode loop). The common-mode
+* break is a voltage injection alone: near the crossover the CMFB drive's impedance at CMC is not
+* small against the load gates, so this reads the common-mode loop's phase margin high.
 .subckt held in_p in_n out_p out_n ibias p1n p2 po1n settlen presetn vdd vss dm=0 cm=0
 xcore in_p in_n sp sn yp yn out_pf out_nf op on ph1 ph1b ph2 ph2b phf1 phf1b phf2 phf2b
 + pho1 pho2 pho1b pho2b ns bp bpc bnc cmcf vdd vss core

@@ -137,12 +137,13 @@ Records made outside CI name their make target and record file.
      - 90.0 deg
      - at least 55 deg
    * - Phase margin, common-mode loop
-     - held phases
+     - held phases; voltage injection alone at CMC, which reads this loop's margin high
      - 74.2 deg
      - 86.4 deg
      - at least 55 deg
    * - Phase margin with SETTLE high
-     - worse held phase, differential and common mode
+     - worse held phase, differential and common mode; the common-mode figure from a voltage
+       injection alone at CMC, which reads that loop's margin high
      - 74.2 deg
      - 98.0 deg
      - at least 55 deg
@@ -186,6 +187,11 @@ Records made outside CI name their make target and record file.
      - 2.7 mVpp
      - 91.6 mVpp
      - under 100 mVpp
+   * - Output ripple at 20 kHz, 100 samples (stretch)
+     - tt, read from 2 to 4 ms (``make offset100``, ``doc/records/offset100.csv``)
+     - 1.0 mVpp
+     - 256 mVpp
+     - under 100 mVpp: missed, 28 of 100 samples above
    * - CMRR at 50 Hz (stretch)
      - 3 samples a corner, ``make cmrr`` (``doc/records/cmrr.csv``)
      - 98.1 dB
@@ -680,10 +686,10 @@ which the clock of the opposite phase cancels.
 Limitations
 -----------
 
-* The ripple meets its stretch limit with little room, 91.6 mVpp worst of 30 samples read from 2 to
-  4 ms. It is about 90 times the input pair's offset. The model shows the pseudo-resistors storing
-  that offset on the summing nodes within seconds at fast_hot, and about 100 times more slowly at
-  tt. A ripple-reduction loop is planned for a later revision.
+* The ripple misses its stretch limit in 28 of 100 samples at tt (worst 256 mVpp, ``make
+  offset100``). It is about 90 times the input pair's offset. The model shows the pseudo-resistors
+  storing that offset on the summing nodes within seconds at fast_hot, and about 100 times more
+  slowly at tt. A ripple-reduction loop is planned for a later revision.
 * The amplifier is DC-coupled for electrode offsets. Keep them within plus or minus 4 mV.
 * The input chopper's on-resistance at slow_cold is 4.73 kOhm against its limit of 5 kOhm, since its
   PMOS was halved to cut the residual offset spread.

@@ -424,4 +424,9 @@ These changes have not had an independent review yet.
      - The input diodes take their drain through an LVT switch on ENABLE and their gate from the pin,
        which a PMOS pulls to VDD while EN is low.
      - ``make standby`` (``doc/records/standby.csv``), ``startup`` bench.
-
+   * - F3
+     - The documents printed the ripple stretch row as met, though 28 of 100 samples at tt exceed
+       it, and common-mode margins from a voltage injection alone, which reads high.
+     - Low
+     - Both stated plainly.
+     - ``make offset100``, ``ripple_stretch`` in ``signoff/pending``.

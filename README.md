@@ -70,8 +70,8 @@ the specification. Open items of the project are on `signoff/pending`.
 | residual offset, worst of 10 mismatch samples, DT = 3 | at most 30 uV | 10.4 | 9.3 | 12.2 | met |
 | input noise 0.5 Hz to 1 kHz, estimate from .noise folded by domain | at most 2.5 uVrms | 1.32 | 1.28 | 1.44 | met (estimate) |
 | phase margin, differential loop, phase A and B | at least 55 deg | 89.9 | 90.0 | 89.8 | met |
-| phase margin, common-mode loop, phase A and B | at least 55 deg | 80.9 | 86.4 | 74.2 | met |
-| phase margin with SETTLE high, differential / common mode | at least 55 deg | 98.0 / 80.9 | 97.8 / 86.4 | 96.9 / 74.2 | met |
+| phase margin, common-mode loop, phase A and B, from a voltage injection alone at CMC, which reads this loop's margin high | at least 55 deg | 80.9 | 86.4 | 74.2 | met |
+| phase margin with SETTLE high, differential / common mode; the common-mode figure from a voltage injection alone at CMC, which reads that loop's margin high | at least 55 deg | 98.0 / 80.9 | 97.8 / 86.4 | 96.9 / 74.2 | met |
 | SETTLE loop plateau / settle resistance (project's own) | at least 1 / 8.5 MOhm | 7.1 / 20.2 | 7.4 / 20.2 | 8.1 / 24.5 | met |
 | VCM_REF against VDD/2 in the ac and noise benches (project's own) | at most 3 mV | 1.75 | 1.93 | 1.52 | met |
 | closed-loop -3 dB bandwidth, held phase | at least 3 kHz | 4.90 | 4.54 | 5.18 | met |
@@ -80,7 +80,7 @@ the specification. Open items of the project are on `signoff/pending`.
 | shortest input chopper gap, DT = 0 / DT = 3 | 350 to 430 / 1520 to 1600 ns | 390.6 / 1562.4 | 390.5 / 1562.5 | 390.1 / 1562.1 | met |
 | CHout overlap / CHfb break-before-make (project's own) | 1 to 10 ns | 3.3 / 2.3 | 4.8 / 3.3 | 2.6 / 2.0 | met |
 | start-up, supply ramp and EN rise from S and OUT at VDD | at most 5 ms | 0.30 | 0.35 | 0.30 | met |
-| ripple at 20 kHz, worst of 10 mismatch samples (stretch) | under 100 mVpp | 87.8 | 84.2 | 91.6 | met |
+| ripple at 20 kHz, worst of 10 mismatch samples (stretch) | under 100 mVpp | 87.8 | 84.2 | 91.6 | missed: 28 of 100 samples at tt above 100 mVpp, worst 256 mVpp (`make offset100`) |
 | CMRR at 50 Hz, worst of 3 samples, `make cmrr` (stretch) | above 90 dB | 102.5 | 98.1 | 102.6 | met, recorded outside CI |
 | real-number model against transistors, 500 Hz gain | at most 0.2 dB | 0.070 | 0.097 | 0.082 | met |
 | phase generator bench around the model, failures | 0 | 0 | | | met |
