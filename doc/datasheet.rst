@@ -83,10 +83,11 @@ within plus or minus 4 mV.
 Characteristics
 ---------------
 
-Run: ``signoff run signoff/frontend.toml`` in the clean-clone CI run of 2026-12-24 (SIGNOFF PASS),
+Run: ``signoff run signoff/frontend.toml`` in the clean-clone CI run of 2026-12-25 (SIGNOFF PASS),
 extracted core, all three corners (tt: 1.8 V, 27 C; slow_cold: ss, 1.62 V, 0 C, resistors and
 capacitors high; fast_hot: ff, 1.98 V, 70 C, resistors and capacitors low). Mismatch rows use 10 fixed-seed samples a corner.
-Records made outside CI name their make target and record file.
+Records made outside CI name their make target and record file. The plots were drawn by ``make
+plots`` from that run and from a ``make model_spectrum`` run of the same day.
 
 .. list-table::
    :header-rows: 1

@@ -57,7 +57,7 @@ The datasheet is `doc/datasheet.rst`. The design review of the plan, with the ch
 ## Results
 
 The front end's figures come from `signoff run signoff/frontend.toml` in the clean-clone CI run of
-2026-12-24 (verdict SIGNOFF PASS, CI_MINUTES), with the core simulated from its extracted
+2026-12-25 (verdict SIGNOFF PASS, 63 minutes), with the core simulated from its extracted
 layout, wiring included, and the other blocks from the schematic, at tt (1.8 V, 27 C), slow_cold (ss,
 1.62 V, 0 C) and fast_hot (ff, 1.98 V, 70 C). Mismatch rows use 10 fixed-seed samples a corner at
 DT = 3. The phase generator's own rows are judged once. Rows marked as the project's own are not in
@@ -164,10 +164,12 @@ GNU make, a C++ compiler and Python 3 with NumPy and pytest (the layout pictures
 Python module, and the datasheet plots matplotlib). `.ci/run` installs the Debian packages it uses,
 builds the phase generator from source, runs `make test`, draws the core and then runs `signoff run`
 whole on every configuration in `signoff/`.
-On an 8-core machine the whole of `.ci/run` on a clean clone with an empty HOME took CI_TOTAL (run
-of 2026-12-24), of which the front end's `signoff run` took CI_FRONTEND, the core's CI_CORE and the five
-drawn blocks CI_BLOCKS together. The `model` bench repeats a chop run at each corner for the
-transistors' gain, because the sign-off runs every bench in a folder of its own and benches share no
-results. It starts that run first and makes its block runs beside it, so it costs about one chop run
-of time a corner. The start-up and model benches are listed first in `signoff/frontend.toml` so that
-their long runs start with the chop runs.
+On an 8-core machine the whole of `.ci/run` on a clean clone with an empty HOME took 74 minutes (run
+of 2026-12-25), of which the front end's `signoff run` took 63 minutes, the core's 4.5 minutes, the
+five drawn blocks 74 s together and `make test` 5 minutes. The `model` bench repeats a chop run at
+each corner for the transistors' gain, because the sign-off runs every bench in a folder of its own
+and benches share no results. It starts that run first and makes its block runs beside it, so it
+costs about one chop run of time a corner. The sign-off starts the chop bench's 33 runs first,
+whatever the order of the benches in `signoff/frontend.toml`, and the start-up bench after them:
+its three 4.5 ms cases run one after another in one ngspice run, which took 22 minutes in that CI
+run.
