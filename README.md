@@ -165,7 +165,7 @@ Python module, and the datasheet plots matplotlib). `.ci/run` installs the Debia
 builds the phase generator from source, runs `make test`, draws the core and then runs `signoff run`
 whole on every configuration in `signoff/`.
 On an 8-core machine the whole of `.ci/run` on a clean clone with an empty HOME took 74 minutes (run
-of 2026-12-25), of which the front end's `signoff run` took 63 minutes, the core's 4.5 minutes, the
+of 2026-12-25 on commit aa3b01f), of which the front end's `signoff run` took 63 minutes, the core's 4.5 minutes, the
 five drawn blocks 74 s together and `make test` 5 minutes. The `model` bench repeats a chop run at
 each corner for the transistors' gain, because the sign-off runs every bench in a folder of its own
 and benches share no results. It starts that run first and makes its block runs beside it, so it
